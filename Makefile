@@ -1,0 +1,33 @@
+PYTHON ?= python3
+BUILD := build
+CONFIG := signoff/vco.toml
+
+.PHONY: all cosim gmid logic test typical signoff check clean
+
+all: cosim
+
+cosim: $(BUILD)/cosim/cal_sar_cosim.vvp
+
+$(BUILD)/cosim/cal_sar_cosim.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s cal_sar_cosim rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+gmid:
+	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
+
+logic:
+	bash benches/logic.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+typical: cosim
+	signoff sim $(CONFIG) system --corner tt_027C_1v80
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+check: all test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,28 @@
+"""Knee code from a code staircase against the code that the search logic sets."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import vcodeck
+
+env = vcodeck.environment()
+bench = Path(__file__).resolve().parent
+
+search = vcodeck.run("search", vcodeck.assemble(bench / "system.sp", env), env)
+stair = vcodeck.run("staircase", vcodeck.assemble(bench / "staircase.sp", env), env)
+
+found, _ = vcodeck.figures("search", search, env)
+if "code" not in found:
+    raise SystemExit("calibration: the search run printed no code")
+code = int(found["code"])
+_, folder = vcodeck.figures("staircase", stair, env)
+
+result = subprocess.run(
+    [sys.executable, "-m", "vcolib.calibration", str(folder / "staircase.txt"),
+     "--searched-code", str(code), "--t-start", "100n", "--t-step", "100n",
+     "--det", "det", "--vth", "vth", "--tail", "tail"],
+    cwd=vcodeck.ROOT, capture_output=True, text=True)
+sys.stdout.write(result.stdout)
+sys.stderr.write(result.stderr)
+sys.exit(result.returncode)

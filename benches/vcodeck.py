@@ -1,0 +1,63 @@
+"""Deck assembly and ngspice runs for the command benches of the vco."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing {', '.join(missing)}: run this bench through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def assemble(deck, env):
+    """Put the corner's models and cells in front of a bench deck written for signoff."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip()
+            if not target.startswith("/"):
+                target = str(ROOT / target)
+            line = f".include {target}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    head = [lines[0],
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {KIT_CELLS}",
+            f".include {env['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + body) + "\n"
+
+
+def run(name, text, env, changes=()):
+    """Write a deck into the run folder, apply parameter changes and start ngspice."""
+    for old, new in changes:
+        if old not in text:
+            raise SystemExit(f"{name}: '{old}' not found in the deck")
+        text = text.replace(old, new)
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def figures(name, process, env):
+    """Wait for a run and return its 'name = number' lines."""
+    status = process.wait()
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0:
+        sys.stderr.write(text[-2000:])
+        raise SystemExit(f"{name}: ngspice exited with {status}")
+    found = {}
+    for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M):
+        found[match.group(1)] = float(match.group(2))
+    return found, folder

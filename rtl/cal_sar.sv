@@ -1,0 +1,121 @@
+`timescale 1ns/1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cal_en,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       fast,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SEARCH,
+        SETTLE,
+        BYPASS,
+        HOLD
+    } state_t;
+
+    localparam logic [2:0] BIT_WAIT    = 3'd6;
+    localparam logic [2:0] SETTLE_WAIT = 3'd2;
+    localparam logic [2:0] BYPASS_WAIT = 3'd4;
+
+    logic [1:0] en_sync;
+    logic [1:0] cal_sync;
+    logic       enabled;
+    state_t     state;
+    logic [4:0] trial;
+    logic [2:0] wait_count;
+    logic       fast_off;
+
+    // synchronizers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_sync  <= 2'b00;
+            cal_sync <= 2'b00;
+        end else begin
+            en_sync  <= {en_sync[0], en};
+            cal_sync <= {cal_sync[0], cal_en};
+        end
+    end
+
+    assign enabled = en_sync[1];
+
+    // rst_n is released without a synchronizer, because every flop outside
+    // the synchronizers loads its reset value while enabled is low
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            code       <= 5'd0;
+            trial      <= 5'd0;
+            wait_count <= 3'd0;
+            cmp_clk    <= 1'b0;
+            done       <= 1'b0;
+            fast_off   <= 1'b0;
+        end else if (!enabled) begin
+            state      <= IDLE;
+            code       <= 5'd0;
+            trial      <= 5'd0;
+            wait_count <= 3'd0;
+            cmp_clk    <= 1'b0;
+            done       <= 1'b0;
+            fast_off   <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (cal_sync[1]) begin
+                        state      <= SEARCH;
+                        code       <= 5'b10000;
+                        trial      <= 5'b10000;
+                        wait_count <= BIT_WAIT;
+                    end else begin
+                        state      <= BYPASS;
+                        wait_count <= BYPASS_WAIT;
+                    end
+                end
+
+                // cmp is taken on the edge that ends the strobe
+                SEARCH: begin
+                    if (cmp_clk) begin
+                        cmp_clk <= 1'b0;
+                        code    <= (cmp ? code : code & ~trial) | (trial >> 1);
+                        trial   <= trial >> 1;
+                        if (trial[0]) begin
+                            state      <= SETTLE;
+                            done       <= 1'b1;
+                            wait_count <= SETTLE_WAIT;
+                        end else begin
+                            wait_count <= BIT_WAIT;
+                        end
+                    end else if (wait_count == 3'd0) begin
+                        cmp_clk <= 1'b1;
+                    end else begin
+                        wait_count <= wait_count - 3'd1;
+                    end
+                end
+
+                SETTLE, BYPASS: begin
+                    if (wait_count == 3'd0) begin
+                        state    <= HOLD;
+                        done     <= 1'b1;
+                        fast_off <= 1'b1;
+                    end else begin
+                        wait_count <= wait_count - 3'd1;
+                    end
+                end
+
+                // hold until en falls
+                default: ;
+            endcase
+        end
+    end
+
+    // en reaches fast through one gate, ahead of the synchronizer. Only
+    // fast_off moves on a clock edge, which keeps fast free of glitches
+    assign fast = en & ~fast_off;
+
+endmodule

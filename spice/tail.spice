@@ -1,0 +1,26 @@
+* tail mirror with filtered gate, fast settling switch and drain-side enable
+.subckt tail vss ref gate tail en fast
+
+* reference diode, one twentieth of the tail
+xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* filter, 100 kohm and about 20 pF with the tail gate, corner near 80 kHz
+xrfilt ref gate vss sky130_fd_pr__res_high_po w=0.35 l=110
+xcfilt1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* fast bypass, shorts the filter resistor while the code moves
+xmfast ref fast gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail device, 20 fingers of the reference geometry
+* 6 mA at code 31 is 15 uA/um at L 1, saturated above about 0.2 V
+xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+
+* enable in the drain, so the mirror keeps its channel while disabled
+* 200/0.15 drops about 20 mV at 6 mA
+xmen tail en drain vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
+* tail node capacitor against second-harmonic noise
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+.ends tail
