@@ -4,10 +4,20 @@ vco with its search logic, enable to the settled code
 
 .param tenable=53.3n vctrl_dc=0.9
 
-xvco vdd 0 outp outn vctrl iref en code0 code1 code2 code3 code4 fast cmp_clk cmp vco
+xvco vdd 0 outp outn vctrl iref en_pin code0_pin code1_pin code2_pin code3_pin code4_pin fast_pin cmp_clk_pin cmp vco
 xfixture vdd 0 outp outn iref fixture tkick={tenable+5n}
 vctrl vctrl_src 0 {vctrl_dc}
 rctrl vctrl_src vctrl 1k
+
+* logic drive of 1 kohm, as a small gate would have
+* the bare bridge ramp into the interface cells stalled the time step at a code change
+rdrv0 code0 code0_pin 1k
+rdrv1 code1 code1_pin 1k
+rdrv2 code2 code2_pin 1k
+rdrv3 code3 code3_pin 1k
+rdrv4 code4 code4_pin 1k
+rdrvf fast fast_pin 1k
+rdrvc cmp_clk cmp_clk_pin 1k
 
 * bench clock, reset and controls, off the clock grid
 vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
@@ -15,12 +25,12 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 25n 0 25.2n {vdd})
 rrst rst_src rst_n 100
 ven en_src 0 pwl(0 0 {tenable} 0 {tenable+0.2n} {vdd})
-ren en_src en 100
+ren en_src en_pin 100
 vcal cal_src 0 {vdd}
 rcal cal_src cal_en 100
 
 * search logic behind bridges on its own side of the interface cells
-alogic_in [cmp cal_en en rst_n clk] [cmp_d cal_en_d en_d rst_n_d clk_d] logic_in
+alogic_in [cmp cal_en en_pin rst_n clk] [cmp_d cal_en_d en_d rst_n_d clk_d] logic_in
 alogic [cmp_d cal_en_d en_d rst_n_d clk_d]
 + [done_d cmp_clk_d fast_d code4_d code3_d code2_d code1_d code0_d] cal_sar_logic
 alogic_out [done_d cmp_clk_d fast_d code4_d code3_d code2_d code1_d code0_d]
@@ -33,14 +43,15 @@ alogic_out [done_d cmp_clk_d fast_d code4_d code3_d code2_d code1_d code0_d]
 
 .control
 set num_threads=1
-save outp outn done fast en code0 code1 code2 code3 code4 i(v.xfixture.vsupply) xvco.gate
+save outp outn done fast en_pin cmp code0 code1 code2 code3 code4 i(v.xfixture.vsupply) xvco.gate xvco.det xvco.vth
 tran 10p 1.42u 0 10p
+wrdata system.txt v(outp) v(outn) v(xvco.det) v(xvco.vth) v(xvco.gate) v(cmp) v(fast) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-let half = 0.5*v(en)[length(time)-1]
+let half = 0.5*v(en_pin)[length(time)-1]
 let en_time = -1
 let done_time = -1
 let fast_time = -1
-meas tran en_time when v(en)=half rise=1
+meas tran en_time when v(en_pin)=half rise=1
 meas tran done_time when v(done)=half rise=1
 meas tran fast_time when v(fast)=half fall=1
 if en_time < 0 or done_time < 0 or fast_time < 0

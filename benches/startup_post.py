@@ -1,0 +1,38 @@
+"""Start-up time from the record that benches/startup.sp leaves in its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vcolib import MeasureError, run, wrdata
+from vcolib import startup
+
+
+def enable_time(path):
+    data = wrdata.read(path, ("v(en_pin)",))
+    time, en = data["time"], data["v(en_pin)"]
+    level = 0.5 * en[-1]
+    rising = (en[:-1] < level) & (en[1:] >= level)
+    if not rising.any():
+        raise MeasureError(f"{path}: enable never rises")
+    k = rising.argmax()
+    return time[k] + (level - en[k]) / (en[k + 1] - en[k]) * (time[k + 1] - time[k])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set: run this through signoff")
+    path = Path(folder) / "startup.txt"
+    try:
+        enable = enable_time(path)
+    except MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    return startup.main([str(path), "--enable", f"{enable:.6e}"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
