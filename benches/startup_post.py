@@ -31,7 +31,9 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    return startup.main([str(path), "--enable", f"{enable:.6e}"])
+    # the first cycles overshoot by up to about 20% while the tank's common mode falls
+    # from the supply after enable, so only a larger overshoot is taken as squegging
+    return startup.main([str(path), "--enable", f"{enable:.6e}", "--overshoot-limit", "0.5"])
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ module cal_sar (
     localparam logic [2:0] SETTLE_WAIT = 3'd2;
     localparam logic [2:0] BYPASS_WAIT = 3'd4;
 
+    logic       clear_n;
     logic [1:0] en_sync;
     logic [1:0] cal_sync;
     logic       enabled;
@@ -32,31 +33,32 @@ module cal_sar (
     logic [2:0] wait_count;
     logic       fast_off;
 
+    // en low clears every flop below at once, so even a short low pulse
+    // restarts the search. The clear is released without a synchronizer, which
+    // is safe because no flop leaves its cleared value before en_sync has
+    // carried the rise through both stages.
+    assign clear_n = rst_n & en;
+
     // synchronizers
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            en_sync <= 2'b00;
+        else
+            en_sync <= {en_sync[0], 1'b1};
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            en_sync  <= 2'b00;
+        if (!rst_n)
             cal_sync <= 2'b00;
-        end else begin
-            en_sync  <= {en_sync[0], en};
+        else
             cal_sync <= {cal_sync[0], cal_en};
-        end
     end
 
     assign enabled = en_sync[1];
 
-    // rst_n is released without a synchronizer, because every flop outside
-    // the synchronizers loads its reset value while enabled is low
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state      <= IDLE;
-            code       <= 5'd0;
-            trial      <= 5'd0;
-            wait_count <= 3'd0;
-            cmp_clk    <= 1'b0;
-            done       <= 1'b0;
-            fast_off   <= 1'b0;
-        end else if (!enabled) begin
+    // search
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             state      <= IDLE;
             code       <= 5'd0;
             trial      <= 5'd0;
@@ -67,12 +69,12 @@ module cal_sar (
         end else begin
             case (state)
                 IDLE: begin
-                    if (cal_sync[1]) begin
+                    if (enabled && cal_sync[1]) begin
                         state      <= SEARCH;
                         code       <= 5'b10000;
                         trial      <= 5'b10000;
                         wait_count <= BIT_WAIT;
-                    end else begin
+                    end else if (enabled) begin
                         state      <= BYPASS;
                         wait_count <= BYPASS_WAIT;
                     end
@@ -108,13 +110,13 @@ module cal_sar (
                     end
                 end
 
-                // hold until en falls
+                // held until en falls
                 default: ;
             endcase
         end
     end
 
-    // en reaches fast through one gate, ahead of the synchronizer. Only
+    // en reaches fast through one gate, ahead of the synchronizer, and only
     // fast_off moves on a clock edge, which keeps fast free of glitches
     assign fast = en & ~fast_off;
 

@@ -1,5 +1,5 @@
 * source-follower peak detector on both tank nodes
-.subckt peak_det vdd vss outp outn det bleed fast
+.subckt peak_det vdd vss outp outn det bleed fast clear
 
 * followers, 1 um2 of gate each to stay under 30 fF on the tank
 xmfp vdd outp det vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -7,6 +7,11 @@ xmfn vdd outn det vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58
 
 * hold, 2 pF against a 3 uA bleed falls 1.5 mV/ns with 0.6 mV ripple
 xchold det vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* hold cleared while disabled
+* the tank idles near vdd, so an uncleared hold starts 0.6 V above the knee level
+* and the bleed would need 400 ns to bring it down
+xmclr det clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bleed only while the code moves
 xmbsw det fast bleed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

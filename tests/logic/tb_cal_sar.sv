@@ -40,7 +40,8 @@ module tb_cal_sar;
     logic [4:0] detected_code;
 
     // the detector is a transport delay, and a strobe placed less than
-    // DETECT_DELAY after a code change reads the previous code
+    // DETECT_DELAY after a code change reads the previous code. cmp stays high
+    // at the knee code itself, because VTH sits half a step above DET there.
     always @(code) detected_code <= #(DETECT_DELAY) code;
 
     always @(posedge cmp_clk) begin
@@ -67,10 +68,14 @@ module tb_cal_sar;
         $display("FAIL %s", what);
     endtask
 
-    // enable with en placed offset ns after a clk rise
-    task automatic raise_enable(input real offset);
-        @(posedge clk);
-        #(offset);
+    task automatic expect_idle(input string name, input string when);
+        if (code !== 5'd0 || fast !== 1'b0 || done !== 1'b0 || cmp_clk !== 1'b0)
+            fail($sformatf("%s: not idle %s (code %b fast %b done %b cmp_clk %b)",
+                           name, when, code, fast, done, cmp_clk));
+    endtask
+
+    // en rise, with the run's counters cleared
+    task automatic start_enable(input string name);
         fast_rises = 0;
         fast_falls = 0;
         done_time = -1.0;
@@ -79,7 +84,14 @@ module tb_cal_sar;
         enable_time = $realtime;
         #0.001;
         if (fast !== 1'b1)
-            fail($sformatf("fast not raised at once by en (offset %0.1f ns)", offset));
+            fail($sformatf("%s: fast not raised at once by en", name));
+    endtask
+
+    // en placed offset ns after a clk rise
+    task automatic raise_enable(input string name, input real offset);
+        @(posedge clk);
+        #(offset);
+        start_enable(name);
     endtask
 
     task automatic drop_enable(input string name);
@@ -88,13 +100,10 @@ module tb_cal_sar;
         en = 1'b0;
         edges = 0;
         #0.001;
-        if (fast !== 1'b0)
-            fail($sformatf("%s: fast not dropped at once by en", name));
+        expect_idle(name, "at once after en fell");
         while (edges < IDLE_EDGE) @(posedge clk);
         #1;
-        if (code !== 5'd0 || fast !== 1'b0 || done !== 1'b0 || cmp_clk !== 1'b0)
-            fail($sformatf("%s: not idle %0d cycles after en fell (code %b fast %b done %b cmp_clk %b)",
-                           name, IDLE_EDGE, code, fast, done, cmp_clk));
+        expect_idle(name, $sformatf("%0d cycles after en fell", IDLE_EDGE));
         repeat (4) @(posedge clk);
     endtask
 
@@ -197,7 +206,7 @@ module tb_cal_sar;
         repeat (3) @(posedge clk);
         // leave a stale latch result that is wrong for the first bit
         cmp = !(5'd16 <= knee_code);
-        raise_enable(offset);
+        raise_enable(name, offset);
         check_run(name, knee_code, searching);
         drop_enable(name);
     endtask
@@ -209,10 +218,34 @@ module tb_cal_sar;
         knee = (knee_code + 11) % 32;
         cal_en = 1'b1;
         repeat (3) @(posedge clk);
-        raise_enable(1.0);
+        raise_enable(name, 1.0);
         while (edges < stop_edge - 1) @(posedge clk);
         drop_enable(name);
         full_run(knee_code, 1.0, 1'b1);
+    endtask
+
+    // en low for width ns, starting offset ns after the clk rise that ends
+    // edge stop_edge, then the search that must follow
+    task automatic pulsed_run(input int stop_edge, input real offset, input real width,
+                              input bit searching, input int knee_code);
+        string name;
+        name = $sformatf("en low %0.1f ns, %0.1f ns after edge %0d, cal_en %b",
+                         width, offset, stop_edge, searching);
+        knee = (knee_code + 11) % 32;
+        cal_en = searching;
+        repeat (3) @(posedge clk);
+        raise_enable(name, 1.0);
+        while (edges < stop_edge - 1) @(posedge clk);
+        @(posedge clk);
+        #(offset);
+        en = 1'b0;
+        knee = knee_code;
+        #0.001;
+        expect_idle(name, "at once after en fell");
+        #(width - 0.001);
+        start_enable(name);
+        check_run(name, knee_code, searching);
+        drop_enable(name);
     endtask
 
     initial begin
@@ -247,6 +280,13 @@ module tb_cal_sar;
         aborted_run(43, 22);
         aborted_run(45, 3);
         aborted_run(50, 30);
+
+        // en low for less than a cycle
+        pulsed_run(60, 3.0, 5.0, 1'b1, 21);
+        pulsed_run(20, 3.0, 5.0, 1'b1, 12);
+        pulsed_run(30, 17.0, 6.0, 1'b1, 27);
+        pulsed_run(2, 17.0, 6.0, 1'b1, 4);
+        pulsed_run(30, 3.0, 5.0, 1'b0, 0);
 
         $display("failures = %0d", failures);
         $finish;
