@@ -1,10 +1,10 @@
 PYTHON ?= python3
 BUILD := build
-CONFIG := signoff/vco.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim gmid logic test typical signoff check clean
 
-all: cosim
+all: cosim gmid
 
 cosim: $(BUILD)/cosim/cal_sar_cosim.vvp
 
@@ -22,10 +22,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 typical: cosim
-	signoff sim $(CONFIG) system --corner tt_027C_1v80
+	signoff sim signoff/vco.toml system --corner tt_027C_1v80
 
 signoff: cosim
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: all test signoff
 

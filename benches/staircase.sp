@@ -30,7 +30,7 @@ rcode4 c4 code4 100
 
 .control
 set num_threads=1
-save outp outn xvco.det xvco.vth @m.xvco.xtail.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xvco.xtail.xmref.msky130_fd_pr__nfet_01v8[id]
+save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain @m.xvco.xtail.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xvco.xtail.xmref.msky130_fd_pr__nfet_01v8[id]
 tran 10p 3.3u 0 10p
 let tail = @m.xvco.xtail.xmtail.msky130_fd_pr__nfet_01v8[id]
 let reference = @m.xvco.xtail.xmref.msky130_fd_pr__nfet_01v8[id]
@@ -39,7 +39,9 @@ let vth = v(xvco.vth)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata staircase.txt outp outn det vth tail reference
+let tail_node = v(xvco.tail)
+let tail_drain = v(xvco.xtail.drain)
+wrdata staircase.txt outp outn det vth tail reference tail_node tail_drain
 .endc
 
 .end

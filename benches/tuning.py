@@ -1,0 +1,79 @@
+"""Frequency at both VCTRL ends, at the code that the search logic sets at VCTRL 0.9 V."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import vcodeck
+
+sys.path.insert(0, str(vcodeck.ROOT))
+from vcolib import MeasureError, figure, wrdata  # noqa: E402
+from vcolib.waves import amplitude, differential, frequency, window  # noqa: E402
+
+BENCH = Path(__file__).resolve().parent
+ENDS = (("low", 0.2), ("high", 1.6))
+
+# fast falls at 220 ns, so the window starts 80 ns later and holds about 240 cycles
+WINDOW = (300e-9, 400e-9)
+
+
+def search(env):
+    """Code that the logic sets at VCTRL 0.9 V, from one system run."""
+    process = vcodeck.run("search", vcodeck.assemble(BENCH / "system.sp", env), env)
+    found, _ = vcodeck.figures("search", process, env)
+    if "code" not in found:
+        raise SystemExit("tuning: the search run printed no code")
+    return checked_code(found["code"])
+
+
+def checked_code(value):
+    code = int(round(value))
+    if code != value or not 0 <= code <= 31:
+        raise SystemExit(f"tuning: {value} is not a code from 0 to 31")
+    return code
+
+
+def bits(code):
+    return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
+
+
+def measure(folder):
+    data = wrdata.read(folder / "forced.txt", ["v(outp)", "v(outn)"])
+    time, value = window(*differential(data), *WINDOW)
+    return frequency(time, value), amplitude(time, value)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 benches/tuning.py")
+    parser.add_argument("--code", type=float, help="skip the search and use this code")
+    args = parser.parse_args()
+
+    env = vcodeck.environment()
+    code = search(env) if args.code is None else checked_code(args.code)
+    print(f"tuning: code {code}")
+
+    # both ends at once, each from its own operating point
+    text = vcodeck.assemble(BENCH / "forced.sp", env)
+    runs = {}
+    for name, vctrl in ENDS:
+        changes = [("vctrl_dc=0.9", f"vctrl_dc={vctrl}"), ("bit0=1 bit1=1 bit2=1 bit3=1 bit4=1", bits(code))]
+        runs[name] = vcodeck.run(f"tuning_{name}", text, env, changes)
+
+    hertz = {}
+    for name, vctrl in ENDS:
+        _, folder = vcodeck.figures(f"tuning_{name}", runs[name], env)
+        try:
+            hertz[name], amp = measure(folder)
+        except MeasureError as error:
+            raise SystemExit(f"tuning_{name}: {error}")
+        print(f"tuning: VCTRL {vctrl} V, {hertz[name] / 1e9:.4f} GHz, {amp:.3f} V peak")
+
+    span = ENDS[1][1] - ENDS[0][1]
+    figure("f_low_ghz", min(hertz.values()) / 1e9)
+    figure("f_high_ghz", max(hertz.values()) / 1e9)
+    figure("kvco_mhz_per_v", (hertz["high"] - hertz["low"]) / span / 1e6)
+    figure("code", code)
+
+
+if __name__ == "__main__":
+    main()
