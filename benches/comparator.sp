@@ -1,23 +1,27 @@
 strongarm comparator offset
+.include spice/strongarm.spice
 
-* a 0.25 mV step per 20 ns strobe over +-16 mV, up then down
-.param vcm=1.0 span=16m ramp=2560n
+* differential ramp of 0.25 mV a strobe over +-16 mV, up then down
+.param vcm=0.9 span=16m ramp=2560n
 .param start=200n top={start+ramp} turn={top+200n} bottom={turn+ramp} stop={bottom+120n}
 .csparam start={start} turn={turn} stop={stop} limit={span}
 
 vsupply vdd 0 {vdd}
 
-* strobe
-vstrobe strobe 0 pulse(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
+* 50 mhz strobe through a kit buffer, as in the top
+vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rstrobe strobe_src strobe 100
 xclock strobe 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* replica follower output and detector hold node
+* replica follower, about 3 kohm, onto its mim
 vreplica replica 0 pwl(0 {vcm-span/2} {start} {vcm-span/2} {top} {vcm+span/2} {turn} {vcm+span/2} {bottom} {vcm-span/2})
+xrreplica replica inp 0 sky130_fd_pr__res_high_po w=1 l=8.5
+xcreplica inp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* detector follower, about 5 kohm, onto the 2 pf hold
 vdetector detector 0 pwl(0 {vcm+span/2} {start} {vcm+span/2} {top} {vcm-span/2} {turn} {vcm-span/2} {bottom} {vcm+span/2})
-xrreplica replica inp 0 sky130_fd_pr__res_high_po w=1 l=4.98
-xcreplica inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xrdetector detector inn 0 sky130_fd_pr__res_high_po w=1 l=1.91
-xcdetector inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrdetector detector inn 0 sky130_fd_pr__res_high_po w=1 l=14.5
+xcdetector inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 xdut vdd 0 inp inn clk out outb strongarm
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
@@ -30,7 +34,7 @@ tran 0.1n $&stop
 let half = v(vdd)[0] / 2
 let difference = v(replica) - v(detector)
 
-* failed measures keep their old value, so each one starts from an impossible value
+* a failed measure keeps its old value, so each starts from one that the checks reject
 let before = -1
 let middle = -1
 let after = -1
@@ -42,15 +46,16 @@ meas tran after find v(out) at=$&stop
 meas tran up find difference when v(out)=$&half rise=1 td=$&start
 meas tran down find difference when v(out)=$&half fall=1 td=$&turn
 
-let bracketed = before lt half and before gt -1 and middle gt half and after lt half and after gt -1
+let settled = before gt -0.5 and before lt half and middle gt half and after gt -0.5 and after lt half
 let inside = abs(up) lt limit and abs(down) lt limit
-if bracketed and inside
+if settled and inside
   let offset = 500 * (up + down)
   let hysteresis = 1000 * (up - down)
   echo "offset_mv = $&offset"
   echo "hysteresis_mv = $&hysteresis"
 else
-  echo "no offset: the ramp missed it or the output never settled"
+  echo "comparator: the ramp missed the offset or the output never settled"
+  quit 1
 end
 .endc
 

@@ -1,24 +1,49 @@
+* strongarm latch with nmos inputs and a nand sr latch
 .subckt strongarm vdd vss inp inn clk out outb
-.param wi=5 li=0.5 wt=2 lt=0.15 wln=2 lln=0.5 wlp=2 llp=0.15 wr=1 lr=0.15
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
-xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w={wln} l={lln} ad={wln*0.29} as={wln*0.29} pd={2*(wln+0.29)} ps={2*(wln+0.29)}
-xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w={wln} l={lln} ad={wln*0.29} as={wln*0.29} pd={2*(wln+0.29)} ps={2*(wln+0.29)}
-xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w={wlp} l={llp} ad={wlp*0.29} as={wlp*0.29} pd={2*(wlp+0.29)} ps={2*(wlp+0.29)}
-xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w={wlp} l={llp} ad={wlp*0.29} as={wlp*0.29} pd={2*(wlp+0.29)} ps={2*(wlp+0.29)}
-xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={wr*0.29} as={wr*0.29} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
-xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={wr*0.29} as={wr*0.29} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
-xrdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={wr*0.29} as={wr*0.29} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
-xrdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w={wr} l={lr} ad={wr*0.29} as={wr*0.29} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
-xsp1 out lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsp2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsn1 out lp sout vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsn2 sout outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrp1 outb ln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrp2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrn1 outb ln soutb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrn2 soutb out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* clocked tail
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair, two halves a side for the common centroid
+* 4 um2 of gate a side holds the pair to 2.3 mV sigma, because the kit's nfet_01v8 gives a
+* 4.6 mV um vgs difference per pair at L=0.5 (simulated), and leaves about 2 mV for the latch
+* gm/id of 10 to 13 at a 0.9 V input during integration, from the nfet_01v8 L=0.5 table
+xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross-coupled inverters, long enough that their mismatch divides down below the pair's
+xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge of both node pairs while clk is low
+xplp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffers, so the latch nodes see the same load whatever the last decision was
+* the first stage trips low, so both sides never set the nand latch during the common-mode fall
+xbp1 lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn1 lpb lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp2 lnb ln vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn2 lnb ln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp3 setb lpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn3 setb lpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp4 resetb lnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn4 resetb lnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* nand sr latch, out set when lp falls
+xsp1 out setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsp2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsn1 out setb sset vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsn2 sset outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrp1 outb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrp2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn1 outb resetb sreset vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn2 sreset out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 .ends strongarm

@@ -11,6 +11,8 @@ xrbot crest cm vss sky130_fd_pr__res_high_po w=1 l=263.1
 
 * follower matched to the detector's, at its crest current density
 xmf vdd crest vth vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* hold equal to the detector's, so comparator kickback moves both inputs alike
+xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .ends threshold

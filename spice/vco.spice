@@ -11,6 +11,7 @@ xinv_c1 code1 vss vss vdd vdd codeb1 sky130_fd_sc_hd__inv_2
 xinv_c2 code2 vss vss vdd vdd codeb2 sky130_fd_sc_hd__inv_2
 xinv_c3 code3 vss vss vdd vdd codeb3 sky130_fd_sc_hd__inv_2
 xinv_c4 code4 vss vss vdd vdd codeb4 sky130_fd_sc_hd__inv_2
+
 xinv_clear en_int vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
 xbuf_cmp cmp_int vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
