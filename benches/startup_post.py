@@ -31,9 +31,10 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    # the first cycles overshoot by up to about 20% while the tank's common mode falls
-    # from the supply after enable, so only a larger overshoot is taken as squegging
-    return startup.main([str(path), "--enable", f"{enable:.6e}", "--overshoot-limit", "0.5"])
+    # the envelope starts high while the tank's common mode falls from the supply after
+    # enable (twice the settled value at ss) and decays without ringing, so the overshoot
+    # is only printed and squegging is left to the two late windows
+    return startup.main([str(path), "--enable", f"{enable:.6e}", "--no-overshoot-limit"])
 
 
 if __name__ == "__main__":

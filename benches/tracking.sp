@@ -5,8 +5,8 @@ detector against threshold replica at the knee amplitude
 .include spice/strongarm.spice
 .include spice/wires.spice
 
-* knee tank, 1.15 V differential peak around 1.1 V
-.param vcm=1.1 vpeak=1.15 fosc=2.44g
+* knee tank, differential peak of the typical staircase at its knee code
+.param vcm=1.1 vpeak=1.215 fosc=2.44g
 .param stop=400n window=100n
 .csparam stop={stop} from={stop-window}
 

@@ -106,6 +106,7 @@ def test_command_fails_on_ringing(tmp_path, capsys):
     assert figures(output.out)["overshoot_pct"] == pytest.approx(8, abs=0.3)
     assert "overshoots" in output.err
     assert main([path, "--enable", "20n", "--overshoot-limit", "0.1"]) == 0
+    assert main([path, "--enable", "20n", "--no-overshoot-limit"]) == 0
 
 
 def test_command_fails_on_bad_input(tmp_path, cases, capsys):

@@ -57,6 +57,8 @@ def main(argv=None):
     parser.add_argument("--window", type=seconds, nargs=2, action="append",
                         metavar=("T0", "T1"), help="settling window, given twice")
     parser.add_argument("--overshoot-limit", type=float, default=OVERSHOOT_LIMIT)
+    parser.add_argument("--no-overshoot-limit", action="store_true",
+                        help="print the overshoot only, for an envelope that decays without ringing")
     parser.add_argument("--positive", default="v(outp)")
     parser.add_argument("--negative", default="v(outn)")
     parser.add_argument("--prefix", default="startup", help="label of error messages")
@@ -79,7 +81,7 @@ def measure(args):
     figure("overshoot_pct", excess * 100)
 
     # print the figures first, so a ringing envelope still shows its start-up time in the log
-    if excess > args.overshoot_limit:
+    if not args.no_overshoot_limit and excess > args.overshoot_limit:
         raise MeasureError(f"envelope overshoots the settled amplitude by {excess:.1%}, "
                            f"more than {args.overshoot_limit:.1%} (underdamped or squegging)")
 
