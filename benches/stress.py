@@ -24,6 +24,9 @@ try:
     devices = flatten(*read_netlist(folder / "stress.sp", skip=[env["SIGNOFF_HEADER"]], title=True))
 except MeasureError as error:
     raise SystemExit(f"stress: {error}")
+
+# the divider's input cells in the fixture are the next block's, so only the vco's own are judged
+devices = [device for device in devices if device.name.startswith("xvco.")]
 nodes = nodes_of(devices)
 print(f"stress: {len(devices)} devices of 1.8 V oxide on {len(nodes)} nodes")
 

@@ -2,10 +2,19 @@
 .include wires.spice
 .subckt vco vdd vss outp outn vctrl iref en code0 code1 code2 code3 code4 fast cmp_clk cmp
 
+* input edges slowed to about 1 ns, because a faster edge bumps the buffers' inner node
+* above the rail through their first stage's gate-drain capacitance
+xren en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xcen en_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrfast fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xcfast fast_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrclk cmp_clk clk_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xcclk clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * interface cells, so every analog input sees a real edge
-xbuf_en en vss vss vdd vdd en_int sky130_fd_sc_hd__buf_2
-xbuf_fast fast vss vss vdd vdd fast_int sky130_fd_sc_hd__buf_2
-xbuf_clk cmp_clk vss vss vdd vdd clk_int sky130_fd_sc_hd__buf_2
+xbuf_en en_slow vss vss vdd vdd en_int sky130_fd_sc_hd__buf_2
+xbuf_fast fast_slow vss vss vdd vdd fast_int sky130_fd_sc_hd__buf_2
+xbuf_clk clk_slow vss vss vdd vdd clk_int sky130_fd_sc_hd__buf_2
 xinv_c0 code0 vss vss vdd vdd codeb0 sky130_fd_sc_hd__inv_2
 xinv_c1 code1 vss vss vdd vdd codeb1 sky130_fd_sc_hd__inv_2
 xinv_c2 code2 vss vss vdd vdd codeb2 sky130_fd_sc_hd__inv_2
