@@ -20,10 +20,10 @@ xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 
 * 200/0.15 drops about 20 mV at 6 mA
 xmen tail en drain vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* about 1 pF on each rail-driven switch net
-* it keeps the drivers' miller bumps and the tail's ripple under the rail, and a mim
-* capacitor adds no oxide of its own
-xcen en vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* mim capacitance on the rail-driven switch nets, 3 pF on en and 1 pF on fast
+* it holds the drivers' miller bumps and the tail's ripple through the enable switch near the
+* rail, and a mim capacitor adds no oxide of its own
+xcen en vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcfast fast vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail node capacitor against second-harmonic noise

@@ -2,13 +2,13 @@
 .include wires.spice
 .subckt vco vdd vss outp outn vctrl iref en code0 code1 code2 code3 code4 fast cmp_clk cmp
 
-* input edges slowed to about 1 ns, because a faster edge bumps the buffers' inner node
+* input edges slowed to about 3 ns, because a faster edge bumps the buffers' inner node
 * above the rail through their first stage's gate-drain capacitance
-xren en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xren en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=66
 xcen en_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrfast fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrfast fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=66
 xcfast fast_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrclk cmp_clk clk_slow vss sky130_fd_pr__res_high_po w=0.35 l=22
+xrclk cmp_clk clk_slow vss sky130_fd_pr__res_high_po w=0.35 l=66
 xcclk clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * interface cells, so every analog input sees a real edge

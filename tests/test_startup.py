@@ -115,3 +115,17 @@ def test_command_fails_on_bad_input(tmp_path, cases, capsys):
     assert main([path, "--enable", "20n", "--window", "200n", "230n"]) == 1
     assert main([str(cases / "truncated.txt"), "--enable", "0"]) == 1
     assert "outside" in capsys.readouterr().err
+
+
+def test_command_bounds_a_core_that_never_starts(tmp_path, capsys):
+    time, _ = start_up()
+    since = np.clip(time - ENABLE, 0, None)
+    value = np.where(time >= ENABLE, KICK * np.exp(-since / TAU) * np.sin(2 * np.pi * HERTZ * since), 0.0)
+    path = write(tmp_path, time, value)
+    assert main([path, "--enable", "20n"]) == 0
+    output = capsys.readouterr()
+    assert figures(output.out) == {"t90_ns": pytest.approx((time[-1] - ENABLE) * 1e9)}
+    assert "not started" in output.err
+
+    # the same record scaled above the start threshold is read as a core that has started
+    assert main([path, "--enable", "20n", "--started", "0"]) == 1

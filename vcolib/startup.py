@@ -9,6 +9,7 @@ from vcolib.waves import amplitude, differential, half_cycle_peaks, window
 SETTLE_WINDOW = 30e-9
 SETTLE_TOLERANCE = 0.01
 OVERSHOOT_LIMIT = 0.05
+STARTED = 0.05
 
 
 def envelope(time, value, enable):
@@ -59,6 +60,8 @@ def main(argv=None):
     parser.add_argument("--overshoot-limit", type=float, default=OVERSHOOT_LIMIT)
     parser.add_argument("--no-overshoot-limit", action="store_true",
                         help="print the overshoot only, for an envelope that decays without ringing")
+    parser.add_argument("--started", type=float, default=STARTED,
+                        help="least differential peak, in V, of a core that has started")
     parser.add_argument("--positive", default="v(outp)")
     parser.add_argument("--negative", default="v(outn)")
     parser.add_argument("--prefix", default="startup", help="label of error messages")
@@ -71,7 +74,18 @@ def measure(args):
     if not time[0] <= args.enable < time[-1]:
         raise MeasureError(f"enable at {args.enable:g} s lies outside the record")
 
-    settled = settled_amplitude(time, value, args.window or late_windows(time))
+    # a core that never starts has no envelope to read, and its start-up time is longer than the
+    # record, so that bound is printed and fails any limit shorter than the run
+    windows = args.window or late_windows(time)
+    start, stop = windows[-1]
+    late = np.abs(window(time, value, start, stop)[1]).max()
+    if late < args.started:
+        figure("t90_ns", (time[-1] - args.enable) * 1e9)
+        print(f"{args.prefix}: not started, {late * 1e3:.3g} mV differential peak at the end, "
+              f"so t90 exceeds the record", file=sys.stderr)
+        return
+
+    settled = settled_amplitude(time, value, windows)
     peak_time, peak = envelope(time, value, args.enable)
     delay, first = t90(peak_time, peak, settled, args.enable)
     excess = overshoot(peak, settled, first)
