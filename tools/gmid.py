@@ -22,6 +22,7 @@ DEVICES = [
     ("nfet_01v8", 0.25),
     ("pfet_01v8", 2.0),
     ("nfet_01v8_lvt", 0.5),
+    ("nfet_01v8_lvt", 1.0),
     ("nfet_01v8", 0.5),
 ]
 
