@@ -29,7 +29,23 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 All figures are from the schematic (no layout is drawn yet), in the run `signoff run signoff/vco.toml` of the commit that carries this table. The model and the flow are not built, so their rows are not measured.
 
-RESULTS_TABLE
+| row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
+|---|---|---|---|---|---|
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.208 V | 1.316 V | 1.320 V | met |
+| calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
+| supply_current (`idd_ma`) | at most 8 mA | 3.40 mA | (3.69 mA) | (4.36 mA) | met at tt, the only corner it bounds |
+| startup (`t90_ns`) | at most 200 ns | 34.6 ns | 62.1 ns | 39.2 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.289 GHz | 2.373 GHz | 2.266 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.648 GHz | 2.574 GHz | 2.687 GHz | met |
+| calibration (`code_error`) | at most 1 code | 0 | 16 | 5 | missed at ss and ff, pending |
+| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.27 mV | | | met at tt, the corner of the mismatch run |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.802 V | 1.633 V | 1.982 V | missed at ff, pending |
+| tracking_offset, the project's own (`vth_minus_det_mv`, sigma of 30) | at most 1.5 mV | 3.90 mV | | | missed, pending |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
+| phase_noise, phase_noise_stretch, model_agreement | -112 dBc/Hz, -118 dBc/Hz, 5% | | | | not built (model) |
+| flow rows (slack, route violations) | | | | | not built (flow) |
+
+The calibration bench also prints the knee code, the searched code and DET minus VTH at the knee code: knee 14, searched 14 and -1.7 mV at tt; knee 15, searched 31 and -28.8 mV at ss; knee 14, searched 19 and -12.4 mV at ff. The planted faults (`startup_floor_width` on the start-up row, `logic_keeps_wrong_bit` on the logic bench) were both caught in the same run.
 
 Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
@@ -66,15 +82,38 @@ VTH is set half a code step above DET at the knee code of the typical corner, so
 
 ## Datasheet
 
-DATASHEET_TABLE
+| quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | bench |
+|---|---|---|---|---|
+| searched code at VCTRL 0.9 V | 14 | 31 | 19 | system |
+| differential peak after the search | 1.208 V | 1.316 V | 1.320 V | system |
+| supply current after the search | 3.40 mA | 3.69 mA | 4.36 mA | system |
+| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.289 to 2.648 GHz | 2.373 to 2.574 GHz | 2.266 to 2.687 GHz | tuning |
+| mean K_VCO over VCTRL 0.2 to 1.6 V | 256 MHz/V | 144 MHz/V | 301 MHz/V | tuning |
+| start-up to 90% at code 0 | 34.6 ns | 62.1 ns | 39.2 ns | startup |
+| differential peak at code 0 | 0.434 V | 0.425 V | 0.318 V | startup |
+| tail gate change 150 ns after EN | -0.12 mV | 3.54 mV | 0.16 mV | startup |
+| comparator offset, sigma of 30 samples | 3.27 mV | | | comparator |
 
-![Amplitude, DET and VTH against code at tt](doc/staircase_tt.png)
+All are schematic figures from the same `signoff run`. Phase noise is not given, because the model that estimates it is not built. The plot below is made by `tools/plots.py` from that run's calibration staircases.
+
+![Amplitude and DET minus VTH against code at the three corners](doc/staircase.png)
 
 ## CPU time of the benches
 
 Each bench was run once at tt_027C_1v80 through `signoff sim` on 8 cores, one ngspice thread a run.
 
-CPU_TABLE
+| bench | runs at tt | wall time | CPU time |
+|---|---|---|---|
+| system | 1 whole-VCO run of 1.42 us with the logic | 226 s | 130 s |
+| startup | 1 whole-VCO run of 0.6 us with the logic | 136 s | 49 s |
+| tuning | 1 search, then 2 runs of 0.4 us | 257 s | 192 s |
+| calibration | 1 search and a staircase of 3.3 us | 364 s | 399 s |
+| stress | 2 runs of 0.4 us at code 31 | 113 s | 75 s |
+| comparator | 30 mismatch samples | 161 s | 473 s |
+| tracking | 30 mismatch samples | 153 s | 419 s |
+| logic | Icarus, both testbenches | 1.6 s | 1.0 s |
+
+The eight benches were started together, so their wall times overlap and are longer than alone. The whole `signoff run` (three corners, the mismatch samples and both faults) took 494 s of wall time and 3416 s of CPU time.
 
 ## Files
 

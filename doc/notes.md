@@ -29,3 +29,33 @@ In the first system run at tt the detector's hold node started near 1.48 V, beca
 ## Start-up overshoot
 
 At code 0 and tt the envelope overshoots its settled value by 17% about 20 ns after enable and settles within 60 ns (start-up run at tt, schematic). It is damped, so the start-up measurement takes only an overshoot beyond 50% as squegging. The settled amplitude still comes from two late windows that must agree within 1%.
+
+## Fault not caught by the start-up row
+
+The planted fault that narrows the DAC's floor device leaves the core unable to start at code 0. The first start-up measurement then stopped with an error instead of a figure, so the row went from met to not measured, and the fault check did not count it as caught. A core whose differential peak stays under 50 mV in the last settling window is now reported with a start-up time equal to the record after enable, a bound that fails the 200 ns limit.
+
+## Oxide stress at ff
+
+At ff (1.98 V, 85 C) every rail-driven gate already sits at the limit, so any overshoot of a node above the rail fails the row. Four attempts were recorded, each a stress run at ff_085C_1v98 on the schematic:
+
+| attempt | change | worst device and pair | vox_max_v |
+|---|---|---|---|
+| first cut | none | tail FAST switch, gate to bulk, as FAST falls | 2.026 V |
+| 1 | MOS capacitors of about 0.1 pF on the EN and FAST nets | tail FAST switch, gate to bulk | 2.018 V |
+| 2 | MIM capacitors of 1 pF on the EN and FAST nets, 1 ns RC on the EN, FAST and CMP_CLK inputs | enable-net inverter, gate to drain | 1.986 V |
+| 3 | 3 pF on the EN net, 3 ns RC on the inputs | inner node of the EN buffer, gate to source | 1.982 V |
+| 4 | EN and FAST through two inverters with 0.2 pF between them | enable net as FAST falls, and the tank nodes at the first cycles after the kick | 1.9816 V |
+
+The remaining excess is under 2 mV and comes from three places: the Miller bump of the first stage of each interface cell, the tail's ripple coupled through the enable switch onto the enable net, and the tank nodes, which rise about 1 mV above VDD in the first cycles after the kick. Attempt 4 gained only 0.2 mV over attempt 3 and was taken out again, so the design holds attempt 3. The row stays pending at 1.982 V. The stress bench judges only the devices of the VCO, not the divider's input cells in the bench's fixture, and it holds CMP_CLK low and the code static, so the comparator's strobes and the code edges are not covered.
+
+## Threshold tracking over corners
+
+The replica sets VTH from a DC copy of the tank's common mode and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agree within 4 mV, but the knee crest moves against the replica's crest: 33 mV below it at ss and 18 mV below it at ff, against 0 at tt. At ss the tail device leaves saturation near the knee (about 0.19 V on its drain at code 15), so the knee there is set by the tail's headroom as much as by the crest. DET moves only 3 to 5 mV a code near the knee, so these offsets are 5 to 16 codes. The replica's own stack mirror also has only 60 mV across it at ss. The calibration row is met at tt only and stays pending.
+
+## Mismatch of detector and replica
+
+With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 samples at tt, against a budget of 1.5 mV (half of the smallest code step near the knee). Followers of 4/1 bring it to 3.9 mV at 19 fF of tank loading at the crest. The comparator adds 3.3 mV sigma. The row stays pending.
+
+## Start without the kick
+
+A system run at tt with the fixture's kick set to zero (outside CI) started and searched exactly as with the kick: amplitude 1.209 V and code 14 in both. So the enable transient alone already breaks the tank's symmetry in ngspice, and the kick is not what starts the oscillation in these benches. Which asymmetry does it was not traced. It stays in every whole-VCO deck so that the start does not rest on numerical asymmetry.
