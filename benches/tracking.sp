@@ -36,9 +36,9 @@ vfast fast_src 0 pwl(0 0 5n 0 5.2n {vdd})
 rfast fast_src fast_pin 100
 xbuf_fast fast_pin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
 
-xbias vdd 0 iref pbias bleed rstack vth bias
+xbias vdd 0 iref pbias bleed vth bias
 xdet vdd 0 outp outn det bleed fast clear peak_det
-xthr vdd 0 vth rstack threshold
+xthr vdd 0 outp outn vth threshold
 xwires 0 outp outn 0 0 det vth 0 wires
 
 * comparator inputs as the load, held in precharge

@@ -1,5 +1,5 @@
-* iref diode and the mirrors for the dac, the detector bleed and the replica
-.subckt bias vdd vss iref pbias bleed rstack rfollow
+* iref diode and the mirrors for the dac, the detector bleed and the threshold follower
+.subckt bias vdd vss iref pbias bleed rfollow
 
 * 10 uA reference diode, long for matching
 xmiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -11,10 +11,7 @@ xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=
 * detector bleed, 3 uA
 xmbleed bleed iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* replica stack, 100 uA
-xmstack rstack iref vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-
-* replica follower, 10 uA, near the detector follower's density at the crest
+* threshold follower, 10 uA, near the detector follower's density at the crest
 xmfollow rfollow iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends bias

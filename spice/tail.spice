@@ -2,9 +2,10 @@
 .subckt tail vss ref gate tail en fast
 
 * reference diode, one twentieth of the tail
-xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* filter, 100 kohm and about 20 pF with the tail gate, corner near 80 kHz
+* filter, 100 kohm against about 5.5 pF of gate (tail device and two mos capacitors)
+* corner near 290 kHz, above the 100 kHz that the filter noise needs, see the design notes
 xrfilt ref gate vss sky130_fd_pr__res_high_po w=0.35 l=110
 xcfilt1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -12,9 +13,9 @@ xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 * fast bypass, shorts the filter resistor while the code moves
 xmfast ref fast gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail device, 20 fingers of the reference geometry
-* 6 mA at code 31 is 15 uA/um at L 1, saturated above about 0.2 V
-xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+* tail device, 20 times the reference in fingers of its geometry
+* 7.5 uA/um at 6 mA, so about 0.15 V of saturation at the ss knee, where the swing leaves about 0.19 V
+xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
 * enable in the drain, so the mirror keeps its channel while disabled
 * 200/0.15 drops about 20 mV at 6 mA
