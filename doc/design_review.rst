@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given.
+The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Start-up with the search held at code 0, ss, 1.62 V, -40 C. An enable switch in the tail's source lets the mirror's channel vanish while disabled, so enabling pulls charge from the filtered gate and the floor current recovers only through the slow filter.
      - fatal
      - The enable switch sits in the tail's drain, and EN raises FAST through the interface buffer on every rise, whatever CAL_EN is. The kick is applied 5 ns after EN. The settled amplitude comes from two late windows that must agree within 1%.
-     - Start-up bench, every corner. It prints the tail gate 1 ns before EN and its change 150 ns after (``gate_step_mv``). At tt the step was -0.2 mV, at ss 1.3 mV and at ff 0.1 mV, against 3 mV.
+     - Start-up bench, every corner. It prints the tail gate 1 ns before EN and its change 150 ns after (``gate_step_mv``). At tt the step was -0.17 mV, at ss 1.88 mV and at ff 0.01 mV, against 3 mV.
    * - DR2
      - Calibration at -40 C and 85 C. The detector's followers conduct only near each crest, so DET sits below a DC follower by a term that grows with temperature, and a DC replica leaves 1 to 2.6 codes of error.
      - fatal
-     - The replica follower copies the detector follower (same device and size) and runs at 10 uA. VTH was set half a step above DET at the typical knee from the typical staircase. The follower drops of detector and replica agree within 4 mV at all three corners, but the replica's crest does not follow the knee crest (33 mV high at ss, 18 mV high at ff), so the row is met at tt only and is listed as pending.
-     - Calibration bench, every corner, printing ``det_minus_vth_mv`` at the knee code: -1.7 mV at tt, -28.9 mV at ss, -12.3 mV at ff.
+     - The threshold's follower copies the detector follower (same device and size) and runs at 10 uA. The follower drops of detector and threshold agree within 4 mV at all three corners. VTH was set half a step above DET at the typical knee from the typical staircase. The row is met at tt and ff and missed at ss (see C1), and is pending.
+     - Calibration bench, every corner, printing ``det_minus_vth_mv`` at the knee code: -1.4 mV at tt, -32.7 mV at ss, -1.2 mV at ff.
    * - DR3
      - Tuning at ss with capacitors high. The MIM capacitor moves by about 12%, so a fixed bank near two thirds of the tank leaves no margin at the high end.
      - serious
      - The fixed MIM bank is 0.9 pF differential, about half of the smallest tank. K_VCO is given in the README.
-     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``).
+     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``): 2.289 to 2.647 GHz at tt, 2.373 to 2.570 GHz at ss, 2.260 to 2.704 GHz at ff. The crossings (ss with cap low, ff with cap high) were not run.
    * - DR4
      - Search and tuning with AC-coupled varactors. Quiet bias resistors give microsecond time constants, so the common-mode step at enable and the tuning steps leave the gates unsettled.
      - serious
@@ -35,8 +35,8 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - DR5
      - High codes at ff. A source switch degenerates only the tail side of the mirror, so the upper steps shrink and the knee moves toward code 30.
      - serious
-     - The drain switch of DR1 leaves the source undegenerated. The DAC's reference current steps by 8.1 uA at every code at tt. The tail device itself leaves saturation at high codes once the tank swing takes its headroom, most at ss, so the tail current compresses there.
-     - Calibration staircase, every corner, tail current for each code (``dac_step_error_lsb``: 0.75 LSB at tt, 0.83 at ss, 0.62 at ff, all from the compression above the knee).
+     - The drain switch of DR1 leaves the source undegenerated. The DAC's reference current steps by 8.1 uA at every code at tt. The tail device (800/1) still loses current at high codes, because the swing pulls its drain down to 0.1 to 0.2 V, most at ss, so the tail current compresses above the knee. The plan's 0.5 LSB is not met by the tail current.
+     - Calibration staircase, every corner, tail current for each code (``dac_step_error_lsb``: 0.77 LSB at tt, 0.82 at ss, 0.54 at ff, all from the compression above the knee).
    * - DR6
      - Longest CI run. At 2 to 4 CPU-minutes a simulated microsecond the plan came to 170 to 350 CPU-minutes.
      - serious
@@ -46,29 +46,34 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Last bit. When the LSB trial is rejected, the code falls on the same edge as FAST, so the last step settles through the slow filter inside the window of ``amp_v`` and ``idd_ma``.
      - minor
      - FAST falls 3 cycles after the final code, and DONE still rises at cycle 43.
-     - Logic bench (FAST timing checked for every knee code) and system bench (``gate_drift_mv``, tail gate 200 ns after DONE against its mean in the window).
+     - Logic bench (FAST timing checked for every knee code) and system bench (``gate_drift_mv``, tail gate 200 ns after DONE against its mean in the window): 0.31 mV at tt, -0.27 mV at ss, -0.09 mV at ff.
    * - DR8
      - Oxide at ff, 1.98 V. Every rail-driven gate already sits at 1.98 V, so a Miller bump on any edge fails the row.
      - minor
-     - The switch nets carry about 1 pF of MIM capacitance, and the EN, FAST and CMP_CLK inputs are slowed to about 1 ns before their interface buffers. The worst device at ff was 2.026 V before these changes and 1.986 V after. The row stays pending.
+     - The enable net carries 3 pF and the FAST net 1 pF of MIM capacitance, and the EN, FAST and CMP_CLK inputs are slowed to about 3 ns before their interface buffers. The worst device at ff was 2.026 V before these changes and is 1.982 V after them, the inner node of the EN buffer. The four attempts are in the design notes, and the row stays pending.
      - Stress bench, every corner, printing the device and terminal pair behind the maximum.
    * - DR9
      - A deck without a kick may never start, and the search would then keep every bit.
      - minor
      - Every whole-VCO deck applies the same 1 mV differential kick from the fixture, and the analog top has CODE and FAST as ports for the staircase.
-     - Fixture of every whole-VCO bench. The run without the kick is not recorded yet.
+     - Fixture of every whole-VCO bench. One system run at tt without the kick (outside CI) started and searched as with it (1.209 V, code 14), so the enable transient alone starts the oscillation in ngspice. The design notes keep the run.
    * - DR10
      - FAST settling against filter noise. At code 0 the reference diode's conductance limits the gate node, and a resistor quiet enough at 1 MHz is several megohm.
      - minor
-     - The filter is 100 kohm with about 20 pF, and the FAST switch shorts the resistor during the search. The tail's ``.noise`` at 1 MHz waits for the model.
+     - The filter is 100 kohm against about 5.5 pF of gate, a corner near 290 kHz, above the plan's 100 kHz. The FAST switch shorts the resistor during the search. An operating point at 156 uA of reference current gives 1.7 mS for the reference diode, so the FAST time constant is about 3 ns there. The filter noise against the tail's own is open until the model's ``.noise`` runs.
      - Not run yet (model).
    * - S1
      - The searched code depends on VCTRL during the search. The tank's parallel resistance follows frequency squared, so the knee current moves with VCTRL, and the loop filter can hold VCTRL anywhere in its range at enable.
      - serious
      - The synthesizer must hold VCTRL at 0.9 V, with its loop open, from the rise of EN until DONE. The rule is in the port table of the README.
-     - System bench at tt with VCTRL held at 0.2 V and at 1.6 V through the search (one run each, outside CI): code 31 and code 12, against 14 at 0.9 V.
+     - System bench at tt with VCTRL held at 0.2 V and at 1.6 V through the search (one run each, outside CI): code 28 and code 12, against 14 at 0.9 V.
+   * - C1
+     - Threshold over corners. The first threshold took its common mode from a DC replica of the tail stack (a diode pair at 100 uA). In the staircases that replica sat 93 mV above the tank's common mode at the ff knee and 45 mV below it at ss, and the searched code was 5 codes high at ff and 16 at ss. Its own mirror had only 60 mV across it at ss.
+     - serious
+     - The threshold now senses the tank's common mode through 20 kohm from each tank node (40 kohm across a tank of about 300 ohm, under 1% of its Q) onto 1 pF, and divides between VDD and that node, all in one poly, so the ratio holds over corners. VTH then falls as the common mode falls with rising current, which raises the slope of DET minus VTH near the knee from 3.5 to about 5 mV a code. Met at tt and ff. At ss the knee comes at a crest 0.199 of the way from VDD to the common mode instead of 0.149, and no passive divider of VDD, common mode and tail node fits all three corners, so ss stays open.
+     - Calibration bench, every corner: 0 codes at tt, 14 at ss, 0 at ff.
    * - S2
      - Mismatch of the detector followers and the threshold replica is neither budgeted nor simulated. DET moves only a few millivolts per code at the knee, so a few millivolts of follower mismatch move the searched code.
      - serious
-     - The combined offset is budgeted at half the smallest code step near the knee (1.5 mV sigma), and a 30-sample fixed-seed run measures it. It is missed at about 7 mV sigma, set by the 1 um2 followers, and the row is pending.
+     - The combined offset is budgeted at half the smallest code step near the knee (1.5 mV sigma), and a 30-sample fixed-seed run measures it. It was 7.1 mV sigma with 1 um2 followers and is 3.2 mV with 4 um2 followers and the common-mode threshold of C1, so the row is pending. The comparator adds 3.3 mV sigma.
      - Tracking bench (30 samples, tt) and comparator bench (30 samples, tt).

@@ -14,11 +14,11 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
         |   tail: EN switch in the drain, 1:20 mirror,       |
-        |         100 kohm / 20 pF filter, FAST bypass       |
+        |         100 kohm filter, FAST bypass               |
         |                     | REF                          |
         |   tail_dac: 50 uA floor + 5 binary units <-- bias <-- IREF 10 uA
         |
-   peak_det: lvt followers, 2 pF hold -- DET --> strongarm <-- VTH -- threshold: replica
+   peak_det: lvt followers, 2 pF hold -- DET --> strongarm <-- VTH -- threshold: VDD and tank CM
                                                     | CMP
    CLK, RST_N, EN, CAL_EN --> cal_sar.sv --> CODE[4:0], FAST, CMP_CLK, DONE
 ```
@@ -31,21 +31,21 @@ All figures are from the schematic (no layout is drawn yet), in the run `signoff
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
-| function_typical, function (`amp_v`) | at least 0.6 V | 1.208 V | 1.316 V | 1.320 V | met |
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.207 V | 1.341 V | 1.144 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
-| supply_current (`idd_ma`) | at most 8 mA | 3.40 mA | (3.69 mA) | (4.36 mA) | met at tt, the only corner it bounds |
-| startup (`t90_ns`) | at most 200 ns | 34.6 ns | 62.1 ns | 39.2 ns | met |
-| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.289 GHz | 2.373 GHz | 2.266 GHz | met |
-| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.648 GHz | 2.574 GHz | 2.687 GHz | met |
-| calibration (`code_error`) | at most 1 code | 0 | 16 | 5 | missed at ss and ff, pending |
+| supply_current (`idd_ma`) | at most 8 mA | 3.31 mA | (3.74 mA) | (3.48 mA) | met at tt, the only corner it bounds |
+| startup (`t90_ns`) | at most 200 ns | 29.6 ns | 56.0 ns | 28.1 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.289 GHz | 2.373 GHz | 2.260 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.647 GHz | 2.570 GHz | 2.704 GHz | met |
+| calibration (`code_error`) | at most 1 code | 0 | 14 | 0 | missed at ss, pending |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.27 mV | | | met at tt, the corner of the mismatch run |
 | oxide_stress (`vox_max_v`) | at most 1.98 V | 1.802 V | 1.633 V | 1.982 V | missed at ff, pending |
-| tracking_offset, the project's own (`vth_minus_det_mv`, sigma of 30) | at most 1.5 mV | 3.90 mV | | | missed, pending |
+| tracking_offset, the project's own (`vth_minus_det_mv`, sigma of 30) | at most 1.5 mV | 3.21 mV | | | missed, pending |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
 | phase_noise, phase_noise_stretch, model_agreement | -112 dBc/Hz, -118 dBc/Hz, 5% | | | | not built (model) |
 | flow rows (slack, route violations) | | | | | not built (flow) |
 
-The calibration bench also prints the knee code, the searched code and DET minus VTH at the knee code: knee 14, searched 14 and -1.7 mV at tt; knee 15, searched 31 and -28.8 mV at ss; knee 14, searched 19 and -12.4 mV at ff. The planted faults (`startup_floor_width` on the start-up row, `logic_keeps_wrong_bit` on the logic bench) were both caught in the same run.
+The calibration bench also prints the knee code, the searched code and DET minus VTH at the knee code: knee 14, searched 14 and -1.4 mV at tt; knee 14, searched 28 and -32.7 mV at ss; knee 14, searched 14 and -1.2 mV at ff. The planted faults (`startup_floor_width` on the start-up row, `logic_keeps_wrong_bit` on the logic bench) were both caught in the same run.
 
 Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
@@ -72,26 +72,26 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | RST_N | digital in | | asynchronous reset of the logic |
 | DONE | digital out | | the code is set and held |
 
-The searched code depends on VCTRL during the search, because the tank's parallel resistance follows the square of frequency. At tt the search returned code 31 with VCTRL held at 0.2 V and code 12 with 1.6 V, against 14 at 0.9 V (system bench at tt_027C_1v80, one run each, outside CI).
+The searched code depends on VCTRL during the search, because the tank's parallel resistance follows the square of frequency. At tt the search returned code 28 with VCTRL held at 0.2 V and code 12 with 1.6 V, against 14 at 0.9 V (system bench at tt_027C_1v80, one run each, outside CI).
 
 ## Operation
 
 With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled and the tail's drain switch is open. The detector's hold node is cleared while EN is low. EN closes the switch and raises FAST through the interface buffers, whatever CAL_EN is, so the filter resistor is bypassed while the code moves. The logic synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits, strobes the comparator for one cycle, and keeps the bit if DET is below VTH. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low, code 0 is held and FAST falls 8 cycles after EN. EN low at any time opens the tail switch and clears the logic, and the next rise searches again.
 
-VTH is set half a code step above DET at the knee code of the typical corner, so the search, which rounds down, lands on the knee.
+VTH comes from a resistive divider between VDD and the tank's common mode, sensed through 20 kohm from each tank node, shifted down by a follower that copies the detector's. The divider ratio was set from the typical staircase, so that VTH sits half a code step above DET at the knee code and the search, which rounds down, lands on the knee. Because VTH falls as the common mode falls with rising current, DET minus VTH moves about 5 mV a code near the knee.
 
 ## Datasheet
 
 | quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | bench |
 |---|---|---|---|---|
-| searched code at VCTRL 0.9 V | 14 | 31 | 19 | system |
-| differential peak after the search | 1.208 V | 1.316 V | 1.320 V | system |
-| supply current after the search | 3.40 mA | 3.69 mA | 4.36 mA | system |
-| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.289 to 2.648 GHz | 2.373 to 2.574 GHz | 2.266 to 2.687 GHz | tuning |
-| mean K_VCO over VCTRL 0.2 to 1.6 V | 256 MHz/V | 144 MHz/V | 301 MHz/V | tuning |
-| start-up to 90% at code 0 | 34.6 ns | 62.1 ns | 39.2 ns | startup |
-| differential peak at code 0 | 0.434 V | 0.425 V | 0.318 V | startup |
-| tail gate change 150 ns after EN | -0.12 mV | 3.54 mV | 0.16 mV | startup |
+| searched code at VCTRL 0.9 V | 14 | 28 | 14 | system |
+| differential peak after the search | 1.207 V | 1.341 V | 1.144 V | system |
+| supply current after the search | 3.31 mA | 3.74 mA | 3.48 mA | system |
+| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.289 to 2.647 GHz | 2.373 to 2.570 GHz | 2.260 to 2.704 GHz | tuning |
+| mean K_VCO over VCTRL 0.2 to 1.6 V | 256 MHz/V | 141 MHz/V | 317 MHz/V | tuning |
+| start-up to 90% at code 0 | 29.6 ns | 56.0 ns | 28.1 ns | startup |
+| differential peak at code 0 | 0.430 V | 0.413 V | 0.317 V | startup |
+| tail gate change 150 ns after EN | -0.17 mV | 1.88 mV | 0.01 mV | startup |
 | comparator offset, sigma of 30 samples | 3.27 mV | | | comparator |
 
 All are schematic figures from the same `signoff run`. Phase noise is not given, because the model that estimates it is not built. The plot below is made by `tools/plots.py` from that run's calibration staircases.
@@ -104,16 +104,16 @@ Each bench was run once at tt_027C_1v80 through `signoff sim` on 8 cores, one ng
 
 | bench | runs at tt | wall time | CPU time |
 |---|---|---|---|
-| system | 1 whole-VCO run of 1.42 us with the logic | 226 s | 130 s |
-| startup | 1 whole-VCO run of 0.6 us with the logic | 136 s | 49 s |
-| tuning | 1 search, then 2 runs of 0.4 us | 257 s | 192 s |
-| calibration | 1 search and a staircase of 3.3 us | 364 s | 399 s |
-| stress | 2 runs of 0.4 us at code 31 | 113 s | 75 s |
-| comparator | 30 mismatch samples | 161 s | 473 s |
-| tracking | 30 mismatch samples | 153 s | 419 s |
-| logic | Icarus, both testbenches | 1.6 s | 1.0 s |
+| system | 1 whole-VCO run of 1.42 us with the logic | 290 s | 157 s |
+| startup | 1 whole-VCO run of 0.6 us with the logic | 187 s | 66 s |
+| tuning | 1 search, then 2 runs of 0.4 us | 324 s | 225 s |
+| calibration | 1 search and a staircase of 3.3 us | 445 s | 479 s |
+| stress | 2 runs of 0.4 us at code 31 | 148 s | 91 s |
+| comparator | 30 mismatch samples | 212 s | 582 s |
+| tracking | 30 mismatch samples | 200 s | 501 s |
+| logic | Icarus, both testbenches | 2.2 s | 1.3 s |
 
-The eight benches were started together, so their wall times overlap and are longer than alone. The whole `signoff run` (three corners, the mismatch samples and both faults) took 494 s of wall time and 3416 s of CPU time.
+The eight benches were started together through `signoff sim`, beside two other ngspice runs, so their wall times overlap and are longer than alone. The whole `signoff run` (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time.
 
 ## Files
 

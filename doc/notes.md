@@ -58,11 +58,11 @@ The remaining excess is under 2 mV and comes from three places: the Miller bump 
 
 ## Threshold tracking over corners
 
-The replica sets VTH from a DC copy of the tank's common mode and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agree within 4 mV, but the knee crest moves against the replica's crest: 33 mV below it at ss and 18 mV below it at ff, against 0 at tt. At ss the tail device leaves saturation near the knee (about 0.19 V on its drain at code 15), so the knee there is set by the tail's headroom as much as by the crest. DET moves only 3 to 5 mV a code near the knee, so these offsets are 5 to 16 codes. The replica's own stack mirror also has only 60 mV across it at ss. The calibration row is met at tt only and stays pending.
+The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 20 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed by 14 codes at ss, where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
 
-## Mismatch of detector and replica
+## Mismatch of detector and threshold
 
-With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 samples at tt, against a budget of 1.5 mV (half of the smallest code step near the knee). Followers of 4/1 bring it to 3.9 mV at 19 fF of tank loading at the crest. The comparator adds 3.3 mV sigma. The row stays pending.
+With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 samples at tt, against a budget of 1.5 mV (half of the smallest code step near the knee). Followers of 4/1 brought it to 3.9 mV at 19 fF of tank loading at the crest, and dropping the replica's diode stack for the sensed common mode to 3.2 mV. The comparator adds 3.3 mV sigma. The row stays pending.
 
 ## Start without the kick
 
