@@ -34,6 +34,10 @@ The first StrongARM drove its NAND latch straight from the latch nodes. In the c
 
 An EN low pulse shorter than a clock cycle was missed by the two-flop synchronizer, so FAST stayed low on the next rise and no new search ran. EN low now clears the state machine asynchronously and is released through the synchronizer, and the logic bench checks five such pulses (during hold, mid-search, across a clock edge and with CAL_EN low).
 
+## First bit's settling
+
+With a true two-flop synchronizer and DONE at cycle 43, the first bit's trial code is set on the third clock edge after EN and strobed on the tenth, so it settles for 7 cycles before its strobe, as the other four bits do. Its ninth cycle is the one that leaves idle. The search at tt, ss and ff still lands on a stable DET at every strobe of the system bench, because FAST holds the tail gate's time constant to a few nanoseconds, so the first bit was left so.
+
 ## Start-up overshoot
 
 The start-up measurement first failed any envelope that rose more than 5% above its settled value, as a guard against squegging. At code 0 the envelope rises well above its settled value in the first cycles, while the tank's common mode falls from the supply after enable, and then decays without ringing: 17% at tt and 92% at ss in the first start-up runs (schematic). The overshoot is now only printed, and squegging is left to the two late windows, which must agree within 1%.
