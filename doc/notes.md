@@ -36,7 +36,7 @@ An EN low pulse shorter than a clock cycle was missed by the two-flop synchroniz
 
 ## First bit's settling
 
-With a true two-flop synchronizer and DONE at cycle 43, the first bit's trial code is set on the third clock edge after EN and strobed on the tenth, so it settles for 7 cycles before its strobe, as the other four bits do. Its ninth cycle is the one that leaves idle. The search at tt, ss and ff still lands on a stable DET at every strobe of the system bench, because FAST holds the tail gate's time constant to a few nanoseconds, so the first bit was left so.
+With a true two-flop synchronizer and DONE at cycle 43, the first bit's trial code is set on the third clock edge after EN and strobed on the tenth, so it settles for 7 cycles before its strobe, as the other four bits do. Its ninth cycle is the one that leaves idle. The search of the system bench lands on the knee code at tt and ff, so the first bit was left so. DET's settling at each strobe was not measured on its own.
 
 ## Start-up overshoot
 
