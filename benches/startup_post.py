@@ -6,19 +6,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vcolib import MeasureError, run, wrdata
+from vcolib import MeasureError, wrdata
 from vcolib import startup
+from vcolib.waves import rising_crossings
 
 
 def enable_time(path):
     data = wrdata.read(path, ("v(en_pin)",))
     time, en = data["time"], data["v(en_pin)"]
-    level = 0.5 * en[-1]
-    rising = (en[:-1] < level) & (en[1:] >= level)
-    if not rising.any():
+    rising = rising_crossings(time, en - 0.5 * en[-1])
+    if len(rising) == 0:
         raise MeasureError(f"{path}: enable never rises")
-    k = rising.argmax()
-    return time[k] + (level - en[k]) / (en[k + 1] - en[k]) * (time[k + 1] - time[k])
+    return rising[0]
 
 
 def main():

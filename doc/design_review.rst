@@ -56,7 +56,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - A deck without a kick may never start, and the search would then keep every bit.
      - minor
      - Every whole-VCO deck applies the same 1 mV differential kick from the fixture, and the analog top has CODE and FAST as ports for the staircase.
-     - Fixture of every whole-VCO bench. One system run at tt without the kick (outside CI) started and searched as with it (1.209 V, code 14), so the enable transient alone starts the oscillation in ngspice. The design notes keep the run.
+     - Fixture of every whole-VCO bench. One system run at tt without the kick (outside CI, on the netlist before the threshold change C1) started and searched as with it (1.209 V, code 14), so the enable transient alone starts the oscillation in ngspice. It was not repeated on the present netlist. The design notes keep the run.
    * - DR10
      - FAST settling against filter noise. At code 0 the reference diode's conductance limits the gate node, and a resistor quiet enough at 1 MHz is several megohm.
      - minor
@@ -70,7 +70,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - C1
      - Threshold over corners. The first threshold took its common mode from a DC replica of the tail stack (a diode pair at 100 uA). In the staircases that replica sat 93 mV above the tank's common mode at the ff knee and 45 mV below it at ss, and the searched code was 5 codes high at ff and 16 at ss. Its own mirror had only 60 mV across it at ss.
      - serious
-     - The threshold now senses the tank's common mode through 20 kohm from each tank node (40 kohm across a tank of about 300 ohm, under 1% of its Q) onto 1 pF, and divides between VDD and that node, all in one poly, so the ratio holds over corners. VTH then falls as the common mode falls with rising current, which raises the slope of DET minus VTH near the knee from 3.5 to about 5 mV a code. Met at tt and ff. At ss the knee comes at a crest 0.199 of the way from VDD to the common mode instead of 0.149, and no passive divider of VDD, common mode and tail node fits all three corners, so ss stays open.
+     - The threshold now senses the tank's common mode through 23 kohm from each tank node (46 kohm across a tank of about 300 ohm, under 1% of its Q) onto 1 pF, and divides between VDD and that node, all in one poly, so the ratio holds over corners. VTH then falls as the common mode falls with rising current, which raises the slope of DET minus VTH near the knee from 3.5 to about 5 mV a code. Met at tt and ff. At ss the knee comes at a crest 0.199 of the way from VDD to the common mode instead of 0.149, and no passive divider of VDD, common mode and tail node fits all three corners, so ss stays open.
      - Calibration bench, every corner: 0 codes at tt, 14 at ss, 0 at ff.
    * - S2
      - Mismatch of the detector followers and the threshold replica is neither budgeted nor simulated. DET moves only a few millivolts per code at the knee, so a few millivolts of follower mismatch move the searched code.

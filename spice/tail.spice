@@ -14,7 +14,7 @@ xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 xmfast ref fast gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail device, 20 times the reference in fingers of its geometry
-* 7.5 uA/um at 6 mA, so about 0.15 V of saturation at the ss knee, where the swing leaves about 0.19 V
+* 7.5 uA/um at 6 mA, so about 0.15 V of saturation at the ss knee, where the swing leaves about 0.18 V
 xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
 * enable in the drain, so the mirror keeps its channel while disabled

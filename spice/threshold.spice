@@ -1,7 +1,7 @@
 * knee threshold from the supply and the tank's own common mode, shifted down by a detector follower
 .subckt threshold vdd vss outp outn vth
 
-* common mode of the tank, 20 kohm a side, 40 kohm across a tank of about 300 ohm
+* common mode of the tank, 23 kohm a side, 46 kohm across a tank of about 300 ohm
 xrsp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrsn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=22
 xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -27,7 +27,7 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), in the run `signoff run signoff/vco.toml` of the commit that carries this table. The model and the flow are not built, so their rows are not measured.
+All figures are from the schematic (no layout is drawn yet), from one `signoff run signoff/vco.toml` on the design of commit 4f31cc4 (the design has not changed since), which `.ci/run` on a clean clone repeated with the same figures. The model and the flow are not built, so their rows are not measured.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The searched code depends on VCTRL during the search, because the tank's paralle
 
 With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled and the tail's drain switch is open. The detector's hold node is cleared while EN is low. EN closes the switch and raises FAST through the interface buffers, whatever CAL_EN is, so the filter resistor is bypassed while the code moves. The logic synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits, strobes the comparator for one cycle, and keeps the bit if DET is below VTH. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low, code 0 is held and FAST falls 8 cycles after EN. EN low at any time opens the tail switch and clears the logic, and the next rise searches again.
 
-VTH comes from a resistive divider between VDD and the tank's common mode, sensed through 20 kohm from each tank node, shifted down by a follower that copies the detector's. The divider ratio was set from the typical staircase, so that VTH sits half a code step above DET at the knee code and the search, which rounds down, lands on the knee. Because VTH falls as the common mode falls with rising current, DET minus VTH moves about 5 mV a code near the knee.
+VTH comes from a resistive divider between VDD and the tank's common mode, sensed through 23 kohm from each tank node, shifted down by a follower that copies the detector's. The divider ratio was set from the typical staircase, so that VTH sits half a code step above DET at the knee code and the search, which rounds down, lands on the knee. Because VTH falls as the common mode falls with rising current, DET minus VTH moves about 5 mV a code near the knee.
 
 ## Datasheet
 

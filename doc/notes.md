@@ -30,6 +30,10 @@ In the first system run at tt the detector's hold node started near 1.48 V, beca
 
 The first StrongARM drove its NAND latch straight from the latch nodes. In the comparator bench it showed about 10 mV of false hysteresis and glitches on its output near the threshold. A pair of inverters on each side, the first of which trips low, now sits between the latch and the NAND pair, and the hysteresis is about 0.2 mV.
 
+## Comparator offset from unequal holds
+
+With no mismatch the comparator bench read a systematic offset of about +2.7 mV, because the strobe's kickback landed on a 1 pF hold on VTH and a 2 pF hold on DET. With equal networks it was -0.13 mV. VTH now has a 2 pF hold like DET, and the comparator bench models both sources with 2 pF. Each change of the followers or the holds moved VTH against DET at the knee, so the divider ratio of the threshold was set again from a typical staircase each time (0.17, 0.146, 0.149).
+
 ## Short EN pulse missed
 
 An EN low pulse shorter than a clock cycle was missed by the two-flop synchronizer, so FAST stayed low on the next rise and no new search ran. EN low now clears the state machine asynchronously and is released through the synchronizer, and the logic bench checks five such pulses (during hold, mid-search, across a clock edge and with CAL_EN low).
@@ -62,7 +66,7 @@ The remaining excess is under 2 mV and comes from three places: the Miller bump 
 
 ## Threshold tracking over corners
 
-The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 20 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed by 14 codes at ss, where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
+The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 23 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed by 14 codes at ss, where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
 
 ## Mismatch of detector and threshold
 
@@ -70,4 +74,4 @@ With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 
 
 ## Start without the kick
 
-A system run at tt with the fixture's kick set to zero (outside CI) started and searched exactly as with the kick: amplitude 1.209 V and code 14 in both. So the enable transient alone already breaks the tank's symmetry in ngspice, and the kick is not what starts the oscillation in these benches. Which asymmetry does it was not traced. It stays in every whole-VCO deck so that the start does not rest on numerical asymmetry.
+A system run at tt with the fixture's kick set to zero (outside CI, on the netlist before the threshold change) started and searched exactly as with the kick on the same netlist: amplitude 1.209 V and code 14 in both. It was not repeated on the present netlist. So the enable transient alone already breaks the tank's symmetry in ngspice, and the kick is not what starts the oscillation in these benches. Which asymmetry does it was not traced. It stays in every whole-VCO deck so that the start does not rest on numerical asymmetry.
