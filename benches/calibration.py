@@ -21,7 +21,8 @@ _, folder = vcodeck.figures("staircase", stair, env)
 result = subprocess.run(
     [sys.executable, "-m", "vcolib.calibration", str(folder / "staircase.txt"),
      "--searched-code", str(code), "--t-start", "100n", "--t-step", "100n",
-     "--positive", "outp", "--negative", "outn", "--det", "det", "--vth", "vth", "--tail", "tail"],
+     "--positive", "outp", "--negative", "outn", "--det", "det", "--vth", "vth", "--tail", "tail",
+     "--tail-node", "tail_node"],
     cwd=vcodeck.ROOT, capture_output=True, text=True)
 sys.stdout.write(result.stdout)
 sys.stderr.write(result.stderr)

@@ -1,18 +1,26 @@
-* knee threshold from the supply and the tank's own common mode, shifted down by a detector follower
-.subckt threshold vdd vss outp outn vth
+* knee threshold from the tail node and a replica of the pair's nmos
+.subckt threshold vdd vss tail vth pweak
 
-* common mode of the tank, 23 kohm a side, 46 kohm across a tank of about 300 ohm
-xrsp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=22
-xrsn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* source of the replica, near weak inversion so it holds its 120 uA with 0.1 V across it,
+* because the replica's top sits only 0.13 to 0.25 V under vdd at the knee
+xmsrc top pweak vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=2 nf=240 ad=348 as=351 pd=2429 ps=2449
 
-* knee crest at 0.149 of the way from vdd to the common mode, set from the typical staircase
-* the sense resistors count in the ratio, and all three are the same poly, so it holds over corners
-xrtop vdd crest vss sky130_fd_pr__res_high_po w=0.35 l=34.4
-xrbot crest cm vss sky130_fd_pr__res_high_po w=0.35 l=185.7
+* replica of the pair's nmos, source on the tail node
+* 8/2 at 100 uA has the inversion level of the pair's 60/0.35 near the crest, and 16 um2 of gate
+xmrep top gate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
-* follower matched to the detector's, at its crest current density
-xmf vdd crest vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate-source multiplier of 1.19 in one poly, so the ratio holds over corners
+* set from staircases at seven corners, see the design notes
+xrmul top gate vss sky130_fd_pr__res_high_po w=0.7 l=30.1
+xrref gate tail vss sky130_fd_pr__res_high_po w=0.7 l=161
+xctop top vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* follower of four detector followers at a quarter of their density, which puts the replica's
+* top about 50 mV lower and gives its source the headroom
+xmf1 vdd top vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf2 vdd top vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf3 vdd top vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf4 vdd top vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold equal to the detector's, so comparator kickback moves both inputs alike
 xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -30,11 +30,11 @@ xpair vdd vss outp outn tail xcp
 xvar outp outn vctrl vss varactor
 xtail vss ref gate tail en_int fast_int tail
 xdac vdd pbias ref codeb0 codeb1 codeb2 codeb3 codeb4 tail_dac
-xbias vdd vss iref pbias bleed vth bias
+xbias vdd vss iref pbias bleed vth pweak bias
 
 * knee detection
 xdet vdd vss outp outn det bleed fast_int clear peak_det
-xthr vdd vss outp outn vth threshold
+xthr vdd vss tail vth pweak threshold
 xcmp vdd vss vth det clk_int cmp_int cmp_intb strongarm
 
 xwires vss outp outn tail gate det vth ref wires

@@ -52,4 +52,5 @@ def staircase(levels, hertz=2.4e9, seed=3):
 
     wave = path(levels["amp"]) * np.sin(2 * np.pi * hertz * time)
     return time, {"v(outp)": 0.9 + wave / 2, "v(outn)": 0.9 - wave / 2, "v(det)": path(levels["det"]),
-                  "v(vth)": path(levels["vth"]), "i(vtail)": path(levels["tail"])}
+                  "v(vth)": path(levels["vth"]), "i(vtail)": path(levels["tail"]),
+                  "v(tail)": path(levels.get("tailnode", 0.5 - 0.005 * np.arange(codes)))}

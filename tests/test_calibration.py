@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, staircase, write_wrdata
-from vcolib.calibration import main
+from vcolib.calibration import crossing, main, margin
 
 CODE = np.arange(32)
 
@@ -84,3 +84,38 @@ def test_entry_point(tanh_file):
     result = subprocess.run(command[:4] + ["--t-start", "20n", "--t-step", "110n"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "searched-code" in result.stderr
+
+
+def test_crossing_is_the_last_rise_through_zero():
+    code = np.arange(32)
+    assert crossing(0.01 * (code - 12.3)) == pytest.approx(12.3)
+    # a dip below zero after the first rise moves the crossing to the second rise
+    dipped = 0.01 * (code - 12.3)
+    dipped[20] = -0.001
+    assert crossing(dipped) == pytest.approx(20 + 0.001 / (0.087 + 0.001))
+    assert crossing(np.full(32, -0.01)) == 32.0
+    assert crossing(np.full(32, 0.01)) == 0.0
+
+
+def test_margin_to_the_nearer_window_edge():
+    assert margin(12.3, 12) == pytest.approx(1.3)
+    assert margin(12.3, 13) == pytest.approx(0.3)
+    assert margin(12.3, 11) == pytest.approx(0.7)
+    assert margin(12.5, 12) == pytest.approx(1.5)
+    assert margin(15.0, 12) == pytest.approx(-1.0)
+
+
+def test_slope_and_margin_figures(tmp_path, capsys):
+    # DET - VTH rises 10 mV a code and crosses zero at 15.25, a quarter code into the knee's step
+    steps = np.ones(31)
+    tail = 1e-3 + 0.16e-3 * np.concatenate(([0.0], np.cumsum(steps)))
+    levels = {"tail": tail, "amp": 1.2 * np.tanh(tail / 3.4e-3), "det": 0.7 + 0.012 * CODE,
+              "vth": 0.8525 + 0.002 * CODE}
+    time, columns = staircase(levels)
+    path = write_wrdata(tmp_path / "staircase.txt", time, columns)
+    assert main(arguments(str(path), 15)) == 0
+    figures, _ = read_output(capsys.readouterr().out)
+    assert figures["knee_code"] == 15
+    assert figures["det_vth_slope_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["crossing_code"] == pytest.approx(15.25, abs=0.01)
+    assert figures["knee_margin_codes"] == pytest.approx(1.25, abs=0.01)

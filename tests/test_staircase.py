@@ -72,3 +72,22 @@ def test_dead_code_fails(levels):
     columns["v(outp)"][stopped] = columns["v(outn)"][stopped] = 0.9
     with pytest.raises(MeasureError, match="code 7"):
         read_staircase({"time": time, **columns}, T_START, T_STEP, 0.4, NAMES)
+
+
+def test_crest_trough_and_mean_of_the_nodes(levels):
+    # each node sits on its own mean, so the crest is the mean of the two nodes' crests
+    time, columns = staircase(levels)
+    columns["v(outp)"] = columns["v(outp)"] + 0.05
+    measured = read_staircase({"time": time, **columns}, T_START, T_STEP, 0.4, {**NAMES, "tailnode": "v(tail)"})
+    assert measured["crest"] == pytest.approx(0.925 + levels["amp"] / 2, abs=2e-3)
+    assert measured["trough"] == pytest.approx(0.925 - levels["amp"] / 2, abs=2e-3)
+    assert measured["mean"] == pytest.approx(np.full(32, 0.925), abs=1e-4)
+    assert np.all(measured["crest"] > measured["trough"])
+    assert measured["tailnode"] == pytest.approx(0.5 - 0.005 * np.arange(32), abs=1e-5)
+
+
+def test_flat_node_fails(levels):
+    time, columns = staircase(levels)
+    columns["v(outn)"] = np.full_like(time, 0.9)
+    with pytest.raises(MeasureError, match="code 0"):
+        read_staircase({"time": time, **columns}, T_START, T_STEP, 0.4, NAMES)
