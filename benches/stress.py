@@ -1,5 +1,6 @@
-"""Largest oxide voltage of every 1.8 V device at code 31, both VCTRL ends, over the enable edge."""
+"""Largest oxide voltage of every 1.8 V device of the vco, at code 31 at both VCTRL ends and over a search."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -7,50 +8,87 @@ import vcodeck
 
 sys.path.insert(0, str(vcodeck.ROOT))
 from vcolib import MeasureError, figure, wrdata  # noqa: E402
-from vcolib.stress import column, covers, flatten, nodes_of, ranked, read_netlist  # noqa: E402
+from vcolib.stress import agree, below, column, covers, flatten, nodes_of, ranked, read_listing, read_netlist  # noqa: E402
 
-STOP = 400e-9
-ENDS = (("low", "0.2"), ("high", "1.6"))
+BENCH = Path(__file__).resolve().parent
+LISTING = ".control\nset num_threads=1\nlisting e > listing.txt\nquit 0\n.endc"
+RECORD = "set wr_singlescale\nset wr_vecnames\noption numdgt=15\nwrdata stress.txt "
+
+# forced runs at code 31 with the code and the comparator clock still, then a search with the logic
+RUNS = {
+    "stress_low": ("forced.sp", 400e-9, [("vctrl_dc=0.9", "vctrl_dc=0.2")], "save outp outn",
+                   "wrdata forced.txt v(outp) v(outn)"),
+    "stress_high": ("forced.sp", 400e-9, [("vctrl_dc=0.9", "vctrl_dc=1.6")], "save outp outn",
+                    "wrdata forced.txt v(outp) v(outn)"),
+    "stress_search": ("system.sp", 1.42e-6, [], "save outp outn done", "wrdata system.txt"),
+}
+LABELS = {"stress_low": "VCTRL 0.2 V, code 31", "stress_high": "VCTRL 1.6 V, code 31",
+          "stress_search": "VCTRL 0.9 V, search"}
+
+
+def listing_deck(text):
+    controls = re.findall(r"^\.control$.*?^\.endc$", text, flags=re.M | re.S)
+    if len(controls) != 1:
+        raise SystemExit(f"stress: {len(controls)} control sections in the deck, one is expected")
+    return text.replace(controls[0], LISTING)
+
+
+def devices_of(name, text, env):
+    """The vco's devices as ngspice expands the deck, checked against the project's flattener."""
+    process = vcodeck.run(f"listing_{name}", listing_deck(text), env)
+    _, folder = vcodeck.figures(f"listing_{name}", process, env)
+    (folder / "deck.sp").write_text(text)
+    try:
+        listed = read_listing(folder / "listing.txt")
+        flattened = flatten(*read_netlist(folder / "deck.sp", skip=[env["SIGNOFF_HEADER"]], title=True))
+        agree(listed, flattened)
+        return below(listed, "xvco")
+    except MeasureError as error:
+        raise SystemExit(f"stress: {name}: {error}")
+
 
 env = vcodeck.environment()
-bench = Path(__file__).resolve().parent
-text = vcodeck.assemble(bench / "forced.sp", env)
+texts = {deck: vcodeck.assemble(BENCH / deck, env) for deck in ("forced.sp", "system.sp")}
+devices = {deck: devices_of(Path(deck).stem, text, env) for deck, text in texts.items()}
+if [device.name for device in devices["forced.sp"]] != [device.name for device in devices["system.sp"]]:
+    raise SystemExit("stress: the forced and the search decks expand the vco into different devices")
+nodes = {deck: nodes_of(found) for deck, found in devices.items()}
+print(f"stress: {len(devices['forced.sp'])} devices of 1.8 V oxide on {len(nodes['forced.sp'])} nodes, "
+      "from the ngspice listing")
 
-# devices of the whole deck, kit cells included and models left out
-folder = Path(env["SIGNOFF_DIR"])
-folder.mkdir(parents=True, exist_ok=True)
-(folder / "stress.sp").write_text(text)
-try:
-    devices = flatten(*read_netlist(folder / "stress.sp", skip=[env["SIGNOFF_HEADER"]], title=True))
-except MeasureError as error:
-    raise SystemExit(f"stress: {error}")
 
-# the divider's input cells in the fixture are the next block's, so only the vco's own are judged
-devices = [device for device in devices if device.name.startswith("xvco.")]
-nodes = nodes_of(devices)
-print(f"stress: {len(devices)} devices of 1.8 V oxide on {len(nodes)} nodes")
+def start(name):
+    deck, _, changes, save, write = RUNS[name]
+    saves = "\n".join("save " + " ".join(nodes[deck][first:first + 20])
+                      for first in range(0, len(nodes[deck]), 20))
+    record = RECORD + " ".join(column(node) for node in nodes[deck])
+    changes = changes + [(save, f"{saves}\n{save}"), (write, f"{record}\n{write}")]
+    return vcodeck.run(name, texts[deck], env, changes)
 
-saves = "\n".join("save " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20))
-record = "wrdata forced.txt " + " ".join(column(node) for node in nodes)
-runs = {}
-for name, vctrl in ENDS:
-    changes = [("vctrl_dc=0.9", f"vctrl_dc={vctrl}"), ("save outp outn", saves),
-               ("wrdata forced.txt v(outp) v(outn)", record)]
-    runs[name] = vcodeck.run(f"stress_{name}", text, env, changes)
 
-results = []
-for name, vctrl in ENDS:
-    _, run_folder = vcodeck.figures(f"stress_{name}", runs[name], env)
+# two ngspice runs at a time, the search beside the two short runs in turn
+processes = {"stress_search": start("stress_search"), "stress_low": start("stress_low")}
+results = {}
+for name in ("stress_low", "stress_high", "stress_search"):
+    if name not in processes:
+        processes[name] = start(name)
+    found, folder = vcodeck.figures(name, processes[name], env)
     try:
-        data = wrdata.read(run_folder / "forced.txt", [column(node) for node in nodes])
-        covers(data, STOP)
-        order = ranked(devices, data)
+        deck = RUNS[name][0]
+        data = wrdata.read(folder / "stress.txt", [column(node) for node in nodes[deck]])
+        covers(data, RUNS[name][1])
+        order = ranked(devices[deck], data)
     except MeasureError as error:
-        raise SystemExit(f"stress_{name}: {error}")
-    for value, device, pair in order[:5]:
-        print(f"VCTRL {vctrl} V: {device.name} {pair} {value:.4f} V")
-    results.append((*order[0], vctrl))
+        raise SystemExit(f"{name}: {error}")
+    if name == "stress_search":
+        if "cal_time_ns" not in found or "code" not in found:
+            raise SystemExit("stress_search: the search printed no calibration time or code")
+        print(f"{LABELS[name]}: code {found['code']:.0f}, done {found['cal_time_ns']:.0f} ns after enable")
+    for item in order[:5]:
+        print(f"{LABELS[name]}: {item.device.name} {item.pair} {item.value:.5f} V at {item.time * 1e9:.3f} ns")
+    results[name] = order[0]
 
-value, device, pair, vctrl = max(results, key=lambda result: result[0])
-figure("vox_max_v", value)
-print(f"worst device {device.name} ({device.model}) {pair} {value:.4f} V at VCTRL {vctrl} V")
+name, item = max(results.items(), key=lambda pair: pair[1].value)
+figure("vox_max_v", item.value)
+print(f"worst device {item.device.name} ({item.device.model}) {item.pair} {item.value:.5f} V "
+      f"at {item.time * 1e9:.3f} ns, {LABELS[name]}")

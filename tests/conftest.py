@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 def write_wrdata(path, time, columns):
     names = ["time", *columns]
     table = np.column_stack([time, *columns.values()])
-    header = " " + "".join(f"{name:<16s}" for name in names)
+    header = " " + " ".join(f"{name:<15s}" for name in names)
     np.savetxt(path, table, fmt="% .8e", delimiter=" ", header=header, comments="")
     return path
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vcolib import MeasureError, figure, wrdata
+from vcolib import MeasureError, figure, seconds, wrdata
 
 # every 1.8 V mosfet of the kit, the standard cells' special devices included
 THIN_OXIDE = re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?")
@@ -161,6 +161,70 @@ def flatten(subcircuits, top):
     return devices
 
 
+# a line of ngspice's "listing e": its source line number, a colon, then the expanded line
+LISTED = re.compile(r"\s*\d+\s*:\s*(\S.*)")
+
+
+def read_listing(path):
+    """Every thin-oxide mosfet of an expanded ngspice listing, named and connected as ngspice has it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such listing")
+    devices = []
+    ended = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = LISTED.fullmatch(line)
+        if not match:
+            continue
+        tokens = match.group(1).lower().split()
+        if tokens[0] == ".end":
+            ended = True
+            break
+        if not tokens[0].startswith("m"):
+            continue
+
+        # the kit wraps each mosfet in a subcircuit, so ngspice calls it m.<instance>.m<model>
+        name = tokens[0]
+        instance, _, inner = name[2:].rpartition(".")
+        if not name.startswith("m.") or not instance or not inner.startswith("msky130_fd_pr__"):
+            raise MeasureError(f"{path.name}:{number}: {name} is not a mosfet of the kit's subcircuits")
+        if len(tokens) < 6:
+            raise MeasureError(f"{path.name}:{number}: {name} has fewer than 4 nodes and a model")
+        model = inner[1:]
+        if THIN_OXIDE.fullmatch(model):
+            devices.append(Device(instance, model, *tokens[1:5]))
+    if not ended:
+        raise MeasureError(f"{path}: listing has no .end line")
+    if not devices:
+        raise MeasureError(f"{path}: no 1.8 V mosfet in the listing")
+    return devices
+
+
+def terminals(device):
+    return f"{device.model} on {device.drain} {device.gate} {device.source} {device.bulk}"
+
+
+def agree(listed, flattened):
+    """Fail unless ngspice's devices and the flattener's are the same, on the same nodes."""
+    ours = {device.name: device for device in flattened}
+    theirs = {device.name: device for device in listed}
+    problems = [f"{name} only in the ngspice listing" for name in sorted(set(theirs) - set(ours))]
+    problems += [f"{name} only in the netlist" for name in sorted(set(ours) - set(theirs))]
+    problems += [f"{name} is {terminals(theirs[name])} in the listing and {terminals(ours[name])} in the netlist"
+                 for name in sorted(set(ours) & set(theirs)) if ours[name] != theirs[name]]
+    if problems:
+        more = f" and {len(problems) - 3} more" if len(problems) > 3 else ""
+        raise MeasureError("listing and netlist disagree: " + "; ".join(problems[:3]) + more)
+
+
+def below(devices, instance):
+    """Devices inside one instance, so a bench's own surroundings are left out."""
+    inside = [device for device in devices if device.name.startswith(instance + ".")]
+    if not inside:
+        raise MeasureError(f"no 1.8 V mosfet below {instance}")
+    return inside
+
+
 def nodes_of(devices):
     found = {node for device in devices
              for node in (device.drain, device.gate, device.source, device.bulk)}
@@ -172,29 +236,38 @@ def column(node):
     return f"v({node})"
 
 
+@dataclass(frozen=True)
+class Stress:
+    value: float
+    device: Device
+    pair: str
+    time: float
+
+
 def ranked(devices, data):
     """Each device's largest |V| across gate-source, gate-drain and gate-bulk, largest first."""
     def voltage(node):
         if node == GROUND:
-            return 0.0
+            return np.zeros_like(time)
         if column(node) not in data:
             raise MeasureError(f"no column {column(node)}")
         return data[column(node)]
 
+    time = data["time"]
     found = []
     for device in devices:
         best = None
         for label, first, second in PAIRS:
             across = np.abs(voltage(getattr(device, first)) - voltage(getattr(device, second)))
-            peak = float(np.max(across))
-            if best is None or peak > best[0]:
-                best = (peak, device, label)
+            index = int(np.argmax(across))
+            if best is None or across[index] > best.value:
+                best = Stress(float(across[index]), device, label, float(time[index]))
         found.append(best)
     if not found:
         raise MeasureError("no device to judge")
 
     # stable, so the first of equal devices stays first
-    return sorted(found, key=lambda item: -item[0])
+    return sorted(found, key=lambda item: -item.value)
 
 
 def worst(devices, data):
@@ -211,21 +284,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vcolib.stress")
     parser.add_argument("deck", help="netlist or deck whose devices are judged")
     parser.add_argument("record", help="wrdata file with v(node) columns")
+    parser.add_argument("--listing", help="ngspice 'listing e' of the deck, whose devices are judged")
+    parser.add_argument("--under", help="judge only the devices below this instance")
     parser.add_argument("--skip", action="append", default=[], help="included file to leave out (models)")
     parser.add_argument("--stop", help="time the record must reach")
     args = parser.parse_args(argv)
     try:
         devices = flatten(*read_netlist(args.deck, args.skip, title=True))
+        if args.listing:
+            listed = read_listing(args.listing)
+            agree(listed, devices)
+            devices = listed
+        if args.under:
+            devices = below(devices, args.under)
         data = wrdata.read(args.record, [column(node) for node in nodes_of(devices)])
         if args.stop:
-            from vcolib import seconds
             covers(data, seconds(args.stop))
-        value, device, label = worst(devices, data)
+        found = worst(devices, data)
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    figure("vox_max_v", value)
-    print(f"worst device {device.name} {label} {value:.4f} V")
+    figure("vox_max_v", found.value)
+    print(f"worst device {found.device.name} {found.pair} {found.value:.4f} V at {found.time * 1e9:.3f} ns")
     return 0
 
 
