@@ -11,7 +11,8 @@ xcfilt1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=
 xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fast bypass, shorts the filter resistor while the code moves
-xmfast ref fast gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, because its gate comes from the clamped rail and at ss its source sits near 0.72 V
+xmfast ref fast gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail device, 20 times the reference in fingers of its geometry
 * 7.5 uA/um at 6 mA, so about 0.15 V of saturation at the ss knee, where the swing leaves about 0.18 V
@@ -20,12 +21,6 @@ xmtail drain gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=1 nf=80 ad=116 as=118.
 * enable in the drain, so the mirror keeps its channel while disabled
 * 200/0.15 drops about 20 mV at 6 mA
 xmen tail en drain vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-
-* mim capacitance on the rail-driven switch nets, 3 pF on en and 1 pF on fast
-* it holds the drivers' miller bumps and the tail's ripple through the enable switch near the
-* rail, and a mim capacitor adds no oxide of its own
-xcen en vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xcfast fast vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail node capacitor against second-harmonic noise
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
