@@ -1,5 +1,5 @@
 * bench surroundings of the vco: supply, chip bias, divider loads and the start kick
-.subckt fixture vdd vss outp outn iref tkick=10n
+.subckt fixture vdd vss outp outn iref tail
 
 * supply through its package resistance
 vsupply supply vss {vdd}
@@ -16,10 +16,16 @@ xdivn outn vss vss vdd vdd divn sky130_fd_sc_hd__inv_1
 * 1 mV differential kick, because ngspice devices are silent in transient
 * a 0.1 V step through 20 fF puts 2 fC on each side of a 2 pF tank
 * a step, because a falling edge right after it stalled the cosimulated runs
-vkick kick vss pulse(0 0.1 {tkick} 100p 100p 1 2)
+* it fires once the tail conducts, which takes 8 to 26 ns after enable across the corners, so
+* it is set off by the tail device's own drain (tail, at 0 V while disabled) passing 30 mV
+* the trigger charges one way only, so a later dip of the drain cannot take the kick back
+btrig vss trig i = 5m*(1 + tanh((v(tail) - 0.03)/2m))*(1 - v(trig))
+ctrig trig vss 1p
+rtrig trig vss 1g
+bkick kick vss v = 0.1*v(trig)
+bkickn kickn vss v = -0.1*v(trig)
 rkickp kick kickp 1k
 ckickp kickp outp 20f
-vkickn kickn vss pulse(0 -0.1 {tkick} 100p 100p 1 2)
 rkickn kickn kickn2 1k
 ckickn kickn2 outn 20f
 

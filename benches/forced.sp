@@ -6,7 +6,7 @@ vco at a forced code, enable edge and fast released, for tuning and oxide stress
 .param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1
 
 xvco vdd 0 outp outn vctrl iref en code0 code1 code2 code3 code4 fast cmp_clk cmp vco
-xfixture vdd 0 outp outn iref fixture tkick={tenable+5n}
+xfixture vdd 0 outp outn iref xvco.xtail.drain fixture
 vctrl vctrl_src 0 {vctrl_dc}
 rctrl vctrl_src vctrl 1k
 

@@ -5,7 +5,7 @@ vco code staircase with fast held, for the knee
 .param tenable=5n tstart=100n tstep=100n vctrl_dc=0.9
 
 xvco vdd 0 outp outn vctrl iref en code0 code1 code2 code3 code4 fast cmp_clk cmp vco
-xfixture vdd 0 outp outn iref fixture tkick={tenable+5n}
+xfixture vdd 0 outp outn iref xvco.xtail.drain fixture
 vctrl vctrl_src 0 {vctrl_dc}
 rctrl vctrl_src vctrl 1k
 

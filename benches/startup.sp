@@ -5,7 +5,7 @@ vco start-up at code 0, search held by cal_en low
 .param tenable=53.3n vctrl_dc=0.9
 
 xvco vdd 0 outp outn vctrl iref en_pin code0_pin code1_pin code2_pin code3_pin code4_pin fast_pin cmp_clk_pin cmp vco
-xfixture vdd 0 outp outn iref fixture tkick={tenable+5n}
+xfixture vdd 0 outp outn iref xvco.xtail.drain fixture
 vctrl vctrl_src 0 {vctrl_dc}
 rctrl vctrl_src vctrl 1k
 
