@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given.
+The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - DR1
      - Start-up with the search held at code 0, ss, 1.62 V, -40 C. An enable switch in the tail's source lets the mirror's channel vanish while disabled, so enabling pulls charge from the filtered gate and the floor current recovers only through the slow filter.
      - fatal
-     - The enable switch sits in the tail's drain, and EN raises FAST through the interface buffer on every rise, whatever CAL_EN is. The kick is applied 5 ns after EN. The settled amplitude comes from two late windows that must agree within 1%.
-     - Start-up bench, every corner. It prints the tail gate 1 ns before EN and its change 150 ns after (``gate_step_mv``). At tt the step was -0.17 mV, at ss 1.88 mV and at ff 0.01 mV, against 3 mV.
+     - The enable switch sits in the tail's drain, and EN raises FAST through the interface buffer on every rise, whatever CAL_EN is. The FAST bypass is an lvt device, because at ss its source sits near 0.72 V and its gate comes from the clamped rail of DR8. The fixture's kick is set off once the tail device's drain passes 30 mV, so it comes after the tail conducts at every corner, and t90 is counted from EN. The settled amplitude comes from two late windows that must agree within 1%.
+     - Start-up bench, every corner. It prints the tail gate 1 ns before EN and its change 150 ns after (``gate_step_mv``): -0.37 mV at tt, -0.01 mV at ss and -0.07 mV at ff, against 3 mV. t90 was 23.3 ns at tt, 30.9 ns at ss and 22.8 ns at ff, with a differential peak of 0.429, 0.407 and 0.315 V. The kick came 12.7, 19.7 and 9.1 ns after EN.
    * - DR2
      - Calibration at -40 C and 85 C. The detector's followers conduct only near each crest, so DET sits below a DC follower by a term that grows with temperature, and a DC replica leaves 1 to 2.6 codes of error.
      - fatal
      - The threshold's follower copies the detector follower (same device and size) and runs at 10 uA. The follower drops of detector and threshold agree within 4 mV at all three corners. VTH was set half a step above DET at the typical knee from the typical staircase. The row is met at tt and ff and missed at ss (see C1), and is pending.
-     - Calibration bench, every corner, printing ``det_minus_vth_mv`` at the knee code: -1.4 mV at tt, -32.7 mV at ss, -1.2 mV at ff.
+     - Calibration bench, every corner, printing ``det_minus_vth_mv`` at the knee code: -1.45 mV at tt, -32.3 mV at ss, -0.86 mV at ff.
    * - DR3
      - Tuning at ss with capacitors high. The MIM capacitor moves by about 12%, so a fixed bank near two thirds of the tank leaves no margin at the high end.
      - serious
      - The fixed MIM bank is 0.9 pF differential, about half of the smallest tank. K_VCO is given in the README.
-     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``): 2.289 to 2.647 GHz at tt, 2.373 to 2.570 GHz at ss, 2.260 to 2.704 GHz at ff. The crossings (ss with cap low, ff with cap high) were not run.
+     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``): 2.289 to 2.647 GHz at tt, 2.372 to 2.577 GHz at ss, 2.260 to 2.704 GHz at ff. The crossings (ss with cap low, ff with cap high) were not run.
    * - DR4
      - Search and tuning with AC-coupled varactors. Quiet bias resistors give microsecond time constants, so the common-mode step at enable and the tuning steps leave the gates unsettled.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - High codes at ff. A source switch degenerates only the tail side of the mirror, so the upper steps shrink and the knee moves toward code 30.
      - serious
      - The drain switch of DR1 leaves the source undegenerated. The DAC's reference current steps by 8.1 uA at every code at tt. The tail device (800/1) still loses current at high codes, because the swing pulls its drain down to 0.1 to 0.2 V, most at ss, so the tail current compresses above the knee. The plan's 0.5 LSB is not met by the tail current.
-     - Calibration staircase, every corner, tail current for each code (``dac_step_error_lsb``: 0.77 LSB at tt, 0.82 at ss, 0.54 at ff, all from the compression above the knee).
+     - Calibration staircase, every corner, tail current for each code (``dac_step_error_lsb``: 0.76 LSB at tt, 0.85 at ss, 0.55 at ff, all from the compression above the knee).
    * - DR6
      - Longest CI run. At 2 to 4 CPU-minutes a simulated microsecond the plan came to 170 to 350 CPU-minutes.
      - serious
@@ -46,16 +46,16 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Last bit. When the LSB trial is rejected, the code falls on the same edge as FAST, so the last step settles through the slow filter inside the window of ``amp_v`` and ``idd_ma``.
      - minor
      - FAST falls 3 cycles after the final code, and DONE still rises at cycle 43.
-     - Logic bench (FAST timing checked for every knee code) and system bench (``gate_drift_mv``, tail gate 200 ns after DONE against its mean in the window): 0.31 mV at tt, -0.27 mV at ss, -0.09 mV at ff.
+     - Logic bench (FAST timing checked for every knee code) and system bench (``gate_drift_mv``, tail gate 200 ns after DONE against its mean in the window): 0.16 mV at tt, -4.55 mV at ss, -0.56 mV at ff. The figure is one sample of a gate that carries about 7 mV peak to peak of second-harmonic ripple at ss (code 21), and the mean of the gate moved 0.6 mV over the 400 ns after FAST fell in the stress bench's search run at ss.
    * - DR8
-     - Oxide at ff, 1.98 V. Every rail-driven gate already sits at 1.98 V, so a Miller bump on any edge fails the row.
+     - Oxide at ff, 1.98 V. Every rail-driven gate already sits at 1.98 V, so a Miller bump on any edge fails the row. The StrongARM's reset lifts its winning latch node about 0.25 V above the comparator's supply, and the SR latch and the interface cells add up to 130 mV where their inputs have fast edges.
      - minor
-     - The enable net carries 3 pF and the FAST net 1 pF of MIM capacitance, and the EN, FAST and CMP_CLK inputs are slowed to about 3 ns before their interface buffers. The worst device at ff was 2.026 V before these changes and is 1.982 V after them, the inner node of the EN buffer. The four attempts are in the design notes, and the row stays pending.
-     - Stress bench, every corner, printing the device and terminal pair behind the maximum.
+     - The comparator, its clock and output buffers, the EN and FAST buffers and the clear inverter run from a rail clamped by three lvt diodes through 1.2 kohm, near 1.69 V at tt and ff and within 15 mV of VDD at ss. Every input passes two RC poles of about 3 ns with a shunt that holds its high level 3% under the pin, and the code inputs' shunts go to the clamp's lower node, so their low level sits about 15 mV off ground. The tail switch gates are driven through 32 kohm, and the tank is pulled under the supply while disabled. The eight attempts are in the design notes. The row is met.
+     - Stress bench, every corner: both code-31 runs (VCTRL 0.2 and 1.6 V) and a search at VCTRL 0.9 V through DONE, over every 1.8 V device that ngspice's listing holds below the VCO, checked against the project's flattener. The largest was 1.9798 V at ff (DAC switch ``xdac.xms4``, gate to bulk, 23 ns, VCTRL 1.6 V), 1.9197 V at tt (latch device ``xcmp.xlnp``, gate to bulk, 760 ns, search) and 1.8064 V at ss (buffer ``xcmp.xbp1``, gate to drain, 765 ns, search), against 1.98 V. On the design before the clamped rail the search read 2.2625 V at ff and 2.0615 V at tt.
    * - DR9
      - A deck without a kick may never start, and the search would then keep every bit.
      - minor
-     - Every whole-VCO deck applies the same 1 mV differential kick from the fixture, and the analog top has CODE and FAST as ports for the staircase.
+     - Every whole-VCO deck applies the same 1 mV differential kick from the fixture, set off by the tail device's drain (DR1), and the analog top has CODE and FAST as ports for the staircase.
      - Fixture of every whole-VCO bench. One system run at tt without the kick (outside CI, on the netlist before the threshold change C1) started and searched as with it (1.209 V, code 14), so the enable transient alone starts the oscillation in ngspice. It was not repeated on the present netlist. The design notes keep the run.
    * - DR10
      - FAST settling against filter noise. At code 0 the reference diode's conductance limits the gate node, and a resistor quiet enough at 1 MHz is several megohm.
@@ -71,7 +71,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Threshold over corners. The first threshold took its common mode from a DC replica of the tail stack (a diode pair at 100 uA). In the staircases that replica sat 93 mV above the tank's common mode at the ff knee and 45 mV below it at ss, and the searched code was 5 codes high at ff and 16 at ss. Its own mirror had only 60 mV across it at ss.
      - serious
      - The threshold now senses the tank's common mode through 23 kohm from each tank node (46 kohm across a tank of about 300 ohm, under 1% of its Q) onto 1 pF, and divides between VDD and that node, all in one poly, so the ratio holds over corners. VTH then falls as the common mode falls with rising current, which raises the slope of DET minus VTH near the knee from 3.5 to about 5 mV a code. Met at tt and ff. At ss the knee comes at a crest 0.199 of the way from VDD to the common mode instead of 0.149, and no passive divider of VDD, common mode and tail node fits all three corners, so ss stays open.
-     - Calibration bench, every corner: 0 codes at tt, 14 at ss, 0 at ff.
+     - Calibration bench, every corner: 0 codes at tt, 8 at ss (knee 13, searched 21), 0 at ff.
    * - S2
      - Mismatch of the detector followers and the threshold replica is neither budgeted nor simulated. DET moves only a few millivolts per code at the knee, so a few millivolts of follower mismatch move the searched code.
      - serious

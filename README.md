@@ -21,31 +21,33 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
    peak_det: lvt followers, 2 pF hold -- DET --> strongarm <-- VTH -- threshold: VDD and tank CM
                                                     | CMP
    CLK, RST_N, EN, CAL_EN --> cal_sar.sv --> CODE[4:0], FAST, CMP_CLK, DONE
+
+   VDD -- 1.2 kohm -- VLOGIC (three lvt diodes to VSS): strongarm, clock, EN and FAST buffers
 ```
 
-Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `varactor`, `peak_det`, `threshold`, `strongarm`, `coil`). The analog top `spice/vco.spice` wires them with the kit's interface cells, and `spice/wires.spice` holds the estimated wire loads. The search logic is `rtl/cal_sar.sv`.
+Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `varactor`, `peak_det`, `threshold`, `strongarm`, `coil`). The analog top `spice/vco.spice` wires them with the kit's interface cells, the input networks and the clamped rail, and `spice/wires.spice` holds the estimated wire loads. The search logic is `rtl/cal_sar.sv`.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one `signoff run signoff/vco.toml` on the design of commit 4f31cc4 (the design has not changed since), which `.ci/run` on a clean clone repeated with the same figures. The model and the flow are not built, so their rows are not measured.
+All figures are from the schematic (no layout is drawn yet). The rows that the system, start-up, tuning, calibration and stress benches measure are from one `signoff sim signoff/vco.toml BENCH --corner CORNER` of each bench at each corner on the design of commit da5ce3c. The comparator, tracking and logic rows are from the older `signoff run` on commit 4f31cc4, because their benches do not include the analog top or the tail, which are all that changed. No whole `signoff run` was made on the present design. The model and the flow are not built, so their rows are not measured.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
-| function_typical, function (`amp_v`) | at least 0.6 V | 1.207 V | 1.341 V | 1.144 V | met |
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.206 V | 1.314 V | 1.142 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
-| supply_current (`idd_ma`) | at most 8 mA | 3.31 mA | (3.74 mA) | (3.48 mA) | met at tt, the only corner it bounds |
-| startup (`t90_ns`) | at most 200 ns | 29.6 ns | 56.0 ns | 28.1 ns | met |
-| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.289 GHz | 2.373 GHz | 2.260 GHz | met |
-| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.647 GHz | 2.570 GHz | 2.704 GHz | met |
-| calibration (`code_error`) | at most 1 code | 0 | 14 | 0 | missed at ss, pending |
-| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.27 mV | | | met at tt, the corner of the mismatch run |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.802 V | 1.633 V | 1.982 V | missed at ff, pending |
-| tracking_offset, the project's own (`vth_minus_det_mv`, sigma of 30) | at most 1.5 mV | 3.21 mV | | | missed, pending |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
+| supply_current (`idd_ma`) | at most 8 mA | 3.39 mA | (3.58 mA) | (3.72 mA) | met at tt, the only corner it bounds |
+| startup (`t90_ns`) | at most 200 ns | 23.3 ns | 30.9 ns | 22.8 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.289 GHz | 2.372 GHz | 2.260 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.647 GHz | 2.577 GHz | 2.704 GHz | met |
+| calibration (`code_error`) | at most 1 code | 0 | 8 | 0 | missed at ss, pending |
+| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.27 mV | | | met at tt, the corner of the mismatch run (older run) |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.920 V | 1.806 V | 1.980 V (1.97981) | met |
+| tracking_offset, the project's own (`vth_minus_det_mv`, sigma of 30) | at most 1.5 mV | 3.21 mV | | | missed, pending (older run) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner, older run) |
 | phase_noise, phase_noise_stretch, model_agreement | -112 dBc/Hz, -118 dBc/Hz, 5% | | | | not built (model) |
 | flow rows (slack, route violations) | | | | | not built (flow) |
 
-The calibration bench also prints the knee code, the searched code and DET minus VTH at the knee code: knee 14, searched 14 and -1.4 mV at tt; knee 14, searched 28 and -32.7 mV at ss; knee 14, searched 14 and -1.2 mV at ff. The planted faults (`startup_floor_width` on the start-up row, `logic_keeps_wrong_bit` on the logic bench) were both caught in the same run.
+The calibration bench also prints the knee code, the searched code and DET minus VTH at the knee code: knee 14, searched 14 and -1.45 mV at tt; knee 13, searched 21 and -32.3 mV at ss; knee 14, searched 14 and -0.86 mV at ff. The stress bench judges both code-31 runs and a whole search, and its worst device was a DAC switch gate at ground against its bulk at VDD at ff, a StrongARM latch device 760 ns into the search at tt, and a StrongARM buffer device in the search at ss. The planted faults were caught in the older run and were not run again.
 
 Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
@@ -62,7 +64,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 
 | port | direction | range | notes |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | one domain, logic included |
+| VDD, VSS | supply | 1.62 to 1.98 V | one domain, logic included. The comparator and the EN, FAST and clock buffers run from an inner rail clamped near 1.69 V |
 | OUTP, OUTN | analog | tank nodes | the divider's input cell is the load |
 | VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL at 0.9 V, with its loop open, from the rise of EN until DONE |
 | IREF | analog in | 10 uA sunk | the IP is off without it |
@@ -76,7 +78,7 @@ The searched code depends on VCTRL during the search, because the tank's paralle
 
 ## Operation
 
-With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled and the tail's drain switch is open. The detector's hold node is cleared while EN is low. EN closes the switch and raises FAST through the interface buffers, whatever CAL_EN is, so the filter resistor is bypassed while the code moves. The logic synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits, strobes the comparator for one cycle, and keeps the bit if DET is below VTH. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low, code 0 is held and FAST falls 8 cycles after EN. EN low at any time opens the tail switch and clears the logic, and the next rise searches again.
+Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's hold node is cleared while EN is low. EN closes the switch and raises FAST through the interface buffers, whatever CAL_EN is, so the filter resistor is bypassed while the code moves. The logic synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits, strobes the comparator for one cycle, and keeps the bit if DET is below VTH. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low, code 0 is held and FAST falls 8 cycles after EN. EN low at any time opens the tail switch and clears the logic, and the next rise searches again.
 
 VTH comes from a resistive divider between VDD and the tank's common mode, sensed through 23 kohm from each tank node, shifted down by a follower that copies the detector's. The divider ratio was set from the typical staircase, so that VTH sits half a code step above DET at the knee code and the search, which rounds down, lands on the knee. Because VTH falls as the common mode falls with rising current, DET minus VTH moves about 5 mV a code near the knee.
 
@@ -84,36 +86,37 @@ VTH comes from a resistive divider between VDD and the tank's common mode, sense
 
 | quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | bench |
 |---|---|---|---|---|
-| searched code at VCTRL 0.9 V | 14 | 28 | 14 | system |
-| differential peak after the search | 1.207 V | 1.341 V | 1.144 V | system |
-| supply current after the search | 3.31 mA | 3.74 mA | 3.48 mA | system |
-| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.289 to 2.647 GHz | 2.373 to 2.570 GHz | 2.260 to 2.704 GHz | tuning |
-| mean K_VCO over VCTRL 0.2 to 1.6 V | 256 MHz/V | 141 MHz/V | 317 MHz/V | tuning |
-| start-up to 90% at code 0 | 29.6 ns | 56.0 ns | 28.1 ns | startup |
-| differential peak at code 0 | 0.430 V | 0.413 V | 0.317 V | startup |
-| tail gate change 150 ns after EN | -0.17 mV | 1.88 mV | 0.01 mV | startup |
+| searched code at VCTRL 0.9 V | 14 | 21 | 14 | system |
+| differential peak after the search | 1.206 V | 1.314 V | 1.142 V | system |
+| supply current after the search | 3.39 mA | 3.58 mA | 3.72 mA | system |
+| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.289 to 2.647 GHz | 2.372 to 2.577 GHz | 2.260 to 2.704 GHz | tuning |
+| mean K_VCO over VCTRL 0.2 to 1.6 V | 256 MHz/V | 146 MHz/V | 317 MHz/V | tuning |
+| start-up to 90% at code 0, from EN | 23.3 ns | 30.9 ns | 22.8 ns | startup |
+| differential peak at code 0 | 0.429 V | 0.407 V | 0.315 V | startup |
+| tail gate change 150 ns after EN | -0.37 mV | -0.01 mV | -0.07 mV | startup |
+| largest oxide voltage, code 31 and search | 1.920 V | 1.806 V | 1.980 V | stress |
 | comparator offset, sigma of 30 samples | 3.27 mV | | | comparator |
 
-All are schematic figures from the same `signoff run`. Phase noise is not given, because the model that estimates it is not built. The plot below is made by `tools/plots.py` from that run's calibration staircases.
+All are schematic figures from the runs named under Results. The comparator offset is from the older run, and its bench runs the StrongARM from VDD, not from the clamped rail. Phase noise is not given, because the model that estimates it is not built. The plot below was made by `tools/plots.py` from the calibration staircases of the older run on commit 4f31cc4 and was not made again.
 
 ![Amplitude and DET minus VTH against code at the three corners](doc/staircase.png)
 
 ## CPU time of the benches
 
-Each bench was run once at tt_027C_1v80 through `signoff sim` on 8 cores, one ngspice thread a run.
+The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
 
 | bench | runs at tt | wall time | CPU time |
 |---|---|---|---|
-| system | 1 whole-VCO run of 1.42 us with the logic | 290 s | 157 s |
-| startup | 1 whole-VCO run of 0.6 us with the logic | 187 s | 66 s |
-| tuning | 1 search, then 2 runs of 0.4 us | 324 s | 225 s |
-| calibration | 1 search and a staircase of 3.3 us | 445 s | 479 s |
-| stress | 2 runs of 0.4 us at code 31 | 148 s | 91 s |
+| system | 1 whole-VCO run of 1.42 us with the logic | 168 s | 148 s |
+| startup | 1 whole-VCO run of 0.6 us with the logic | 72 s | 59 s |
+| tuning | 1 search, then 2 runs of 0.4 us | 180 s | 214 s |
+| calibration | 1 search and a staircase of 3.3 us | 285 s | 411 s |
+| stress | 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 134 s | 200 s |
 | comparator | 30 mismatch samples | 212 s | 582 s |
 | tracking | 30 mismatch samples | 200 s | 501 s |
 | logic | Icarus, both testbenches | 2.2 s | 1.3 s |
 
-The eight benches were started together through `signoff sim`, beside two other ngspice runs, so their wall times overlap and are longer than alone. The whole `signoff run` (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time.
+The whole `signoff run` of the older design (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time. It was not repeated on the present design.
 
 ## Files
 
@@ -122,7 +125,7 @@ The eight benches were started together through `signoff sim`, beside two other 
 | `spice/` | leaf subcircuits, the analog top and the wire loads |
 | `rtl/` | search logic and its `d_cosim` wrapper |
 | `benches/` | ngspice decks and the command benches that run them |
-| `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress) |
+| `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress from the ngspice listing) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |
 | `tools/` | gm/ID table generator (`make gmid`) and the plot generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

@@ -52,7 +52,7 @@ The planted fault that narrows the DAC's floor device leaves the core unable to 
 
 ## Oxide stress at ff
 
-At ff (1.98 V, 85 C) every rail-driven gate already sits at the limit, so any overshoot of a node above the rail fails the row. Four attempts were recorded, each a stress run at ff_085C_1v98 on the schematic:
+At ff (1.98 V, 85 C) the supply is the oxide limit itself, so any node pushed past a rail fails the row, and only the package drop (about 0.2 mV while disabled, 0.7 mV at the knee code) separates VDD from the limit. The first four attempts were judged by a stress bench that held CMP_CLK low and the code still (stress runs at ff_085C_1v98, schematic):
 
 | attempt | change | worst device and pair | vox_max_v |
 |---|---|---|---|
@@ -62,11 +62,28 @@ At ff (1.98 V, 85 C) every rail-driven gate already sits at the limit, so any ov
 | 3 | 3 pF on the EN net, 3 ns RC on the inputs | inner node of the EN buffer, gate to source | 1.982 V |
 | 4 | EN and FAST through two inverters with 0.2 pF between them | enable net as FAST falls, and the tank nodes at the first cycles after the kick | 1.9816 V |
 
-The remaining excess is under 2 mV and comes from three places: the Miller bump of the first stage of each interface cell, the tail's ripple coupled through the enable switch onto the enable net, and the tank nodes, which rise about 1 mV above VDD in the first cycles after the kick. Attempt 4 gained only 0.2 mV over attempt 3 and was taken out again, so the design holds attempt 3. The row stays pending at 1.982 V. The stress bench judges only the devices of the VCO, not the divider's input cells in the bench's fixture, and it holds CMP_CLK low and the code static, so the comparator's strobes and the code edges are not covered.
+The stress bench now also runs a whole search with the logic acting (VCTRL 0.9 V, CAL_EN high, through DONE and 500 ns after it) and judges every 1.8 V device that ngspice's own expanded listing holds. On the design of attempt 3 it read 2.2625 V at ff, 2.0615 V at tt and 1.828 V at ss. The worst device at ff was the StrongARM's latch device `xcmp.xlnn`, gate to bulk, 913 ns after the start of the run. When the strobe ends and the precharge raises the losing latch node, the winning node is lifted through the gate capacitance of the conducting latch device while its own pull-up turns off, so it rises about 0.25 V above the comparator's supply. The SR latch and the interface cells added 90 to 130 mV where their inputs had fast edges (code inverters at ss, 130 mV below ground). No edge rate or holding device removes a lift of that size, so the switching circuits were moved onto a rail below the limit. The later attempts, each a stress run at ff_085C_1v98 on the schematic with the search included:
+
+| attempt | change | worst device and pair | vox_max_v |
+|---|---|---|---|
+| 5 | comparator, its clock and output buffers, the EN and FAST buffers and the clear inverter on a rail clamped by three lvt diodes through 6 kohm; two-pole input networks with a 3% shunt; no MIM on the EN and FAST nets; kick set off by the tank's common mode | NMOS pair `xpair.xmn2`, gate to bulk, the tank lifted above VDD 6 ns after EN (search run) | 1.98021 V |
+| 6 | tank pulled under the supply while disabled | code-4 inverter `xinv_c4.x0`, gate to drain, its output lifted above VDD as the reference moved at enable, against its input at 0 V (search run) | 1.98002 V |
+| 7 | code shunts to the clamp's lower node, switch gates driven through 32 kohm | DAC switch `xdac.xms0`, gate to bulk, at VDD (VCTRL 0.2 V run) | 1.97985 V |
+| 8 | rail resistor 1.2 kohm and clamp devices 200/0.5, EN, FAST and CMP_CLK shunts to ground, FAST bypass lvt | DAC switch `xdac.xms4`, gate to bulk, at VDD (VCTRL 1.6 V run, 23 ns) | 1.97981 V |
+
+Attempt 7 met the row, but the search at ss returned code 30 instead of 28, because the 6 kohm rail sagged about 15 mV at ss and the FAST bypass, whose source sits near 0.72 V there, barely conducted from it. Attempt 8 is the design. The row is met at every corner (the runs and figures are in the design review, DR8). At ff the worst figure is a DAC switch gate held at ground against its bulk at VDD, so the margin left is the package drop. The comparator bench still runs the StrongARM from the full supply, not from the clamped rail.
+
+## Kick before the tail conducted
+
+The fixture's 1 mV kick came 5 ns after EN, but the tail conducts 8, 12 and 26 ns after EN at ff, tt and ss, so the kick had decayed before the pair had gain. It is now set off in the bench once the tail device's drain passes 30 mV, and it charges one way only, so a later dip of the drain cannot take it back. In the start-up runs of the final design (schematic) the drain passed 5 mV at 8.0, 11.3 and 17.2 ns after EN at ff, tt and ss, and the kick came at 9.1, 12.7 and 19.7 ns. A first version triggered on the tank's common mode 50 mV under VDD, and it fired at the operating point at ff, because the tank now idles 57 mV under VDD while disabled (attempt 6 above), so that trigger was dropped.
+
+## FAST bypass at ss
+
+With the FAST buffer on the clamped rail, the start-up bench at ss read a tail-gate change of 5.1 mV 150 ns after EN, against 3 mV. The bypass device's source sits near 0.72 V at ss, so with its gate at the clamped rail it barely conducted, and the tail gate settled from the enable kick through the 100 kohm filter. The bypass is now an lvt device of the same size, and the change was -0.01 mV (start-up bench, ss_n40C_1v62, schematic). Because the bypass now also settles the tail during the search at ss, the calibration bench at ss moved from knee 14 and searched code 28 to knee 13 and searched code 21. The codes at tt and ff did not change.
 
 ## Threshold tracking over corners
 
-The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 23 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed by 14 codes at ss, where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
+The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 23 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed at ss, by 14 codes on that netlist and by 8 codes since the lvt FAST bypass (see FAST bypass at ss), where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
 
 ## Mismatch of detector and threshold
 
