@@ -3,6 +3,7 @@ detection chain at the typical knee, decision point in codes
 .include spice/threshold.spice
 .include spice/bias.spice
 .include spice/strongarm.spice
+.include spice/rail.spice
 .include spice/wires.spice
 
 * tank and tail node at codes 13 and 14 of the typical staircase, the knee and the step above it
@@ -32,31 +33,32 @@ rtankn tankn outn 20
 btail tailsource 0 v = {tail0} + ({tail1}-{tail0})*v(position)
 rtail tailsource tail 10
 
-* enable, fast and the strobe through kit cells, as in the top
+* enable, fast and the strobe through kit cells on the clamped rail, as in the top
 ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 ren en_src en_pin 100
-xbuf_en en_pin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xinv_clear en 0 0 vdd vdd clear sky130_fd_sc_hd__inv_1
+xbuf_en en_pin 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
+xinv_clear en 0 0 vlogic vlogic clear sky130_fd_sc_hd__inv_1
 vfast fast_src 0 pwl(0 0 5n 0 5.2n {vdd})
 rfast fast_src fast_pin 100
-xbuf_fast fast_pin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+xbuf_fast fast_pin 0 0 vlogic vlogic fast sky130_fd_sc_hd__buf_2
 vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rstrobe strobe_src strobe 100
-xclock strobe 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xclock strobe 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 
+xrail vdd 0 vlogic clamp_lo rail
 xbias vdd 0 iref pbias bleed vth pweak bias
 xdet vdd 0 outp outn det bleed fast clear peak_det
-xthr vdd 0 tail vth pweak threshold
+xthr vdd 0 tail vth pweak clear threshold
 xwires 0 outp outn 0 0 det vth 0 wires
-xcmp vdd 0 vth det clk out outb strongarm
-xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
+xcmp vlogic 0 vth det clk out outb strongarm
+xload out 0 0 vlogic vlogic load sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vth) v(det) v(out) v(clk) v(vdd)
+save v(vth) v(det) v(out) v(clk) v(vlogic)
 tran 20p 2700n 0 20p
 
-let half = v(vdd)[0] / 2
+let half = v(vlogic)[0] / 2
 let difference = v(det) - v(vth)
 
 * a failed measure keeps its old value, so each starts from one that the checks reject

@@ -1,5 +1,6 @@
 strongarm comparator offset
 .include spice/strongarm.spice
+.include spice/rail.spice
 
 * differential ramp of 0.25 mV a strobe over +-16 mV, up then down
 .param vcm=0.9 span=16m ramp=2560n
@@ -8,10 +9,13 @@ strongarm comparator offset
 
 vsupply vdd 0 {vdd}
 
+* the comparator and its clock buffer run on the clamped rail, as in the top
+xrail vdd 0 vlogic clamp_lo rail
+
 * 50 mhz strobe through a kit buffer, as in the top
 vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rstrobe strobe_src strobe 100
-xclock strobe 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xclock strobe 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 
 * replica follower, about 3 kohm, onto its mim
 vreplica replica 0 pwl(0 {vcm-span/2} {start} {vcm-span/2} {top} {vcm+span/2} {turn} {vcm+span/2} {bottom} {vcm-span/2})
@@ -23,15 +27,15 @@ vdetector detector 0 pwl(0 {vcm+span/2} {start} {vcm+span/2} {top} {vcm-span/2} 
 xrdetector detector inn 0 sky130_fd_pr__res_high_po w=1 l=14.5
 xcdetector inn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-xdut vdd 0 inp inn clk out outb strongarm
-xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
+xdut vlogic 0 inp inn clk out outb strongarm
+xload out 0 0 vlogic vlogic load sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(out) v(replica) v(detector) v(vdd)
+save v(out) v(replica) v(detector) v(vlogic)
 tran 0.1n $&stop
 
-let half = v(vdd)[0] / 2
+let half = v(vlogic)[0] / 2
 let difference = v(replica) - v(detector)
 
 * a failed measure keeps its old value, so each starts from one that the checks reject

@@ -1,5 +1,5 @@
 * knee threshold from the tail node and a replica of the pair's nmos
-.subckt threshold vdd vss tail vth pweak
+.subckt threshold vdd vss tail vth pweak clear
 
 * source of the replica, near weak inversion so it holds its 120 uA with 0.1 V across it,
 * because the replica's top sits only 0.13 to 0.25 V under vdd at the knee
@@ -24,5 +24,10 @@ xmf4 vdd top vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 
 * hold equal to the detector's, so comparator kickback moves both inputs alike
 xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* hold cleared while disabled, as the detector's is
+* the follower pulls vth up within nanoseconds but its 10 uA takes 130 ns to bring it down
+* from the disabled level, which left the first bit's strobe reading vth far too high
+xmclr vth clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends threshold
