@@ -3,12 +3,13 @@
 
 * pmos pair, lvt for headroom at 1.62 V and -40 C
 * 120/0.35 runs near gm/id 14 at 1.5 mA per side, and L 0.35 is the lvt minimum
-xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.85 pd=123.5 ps=133.8
+xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=18.85 pd=123.5 ps=133.8
 
 * nmos pair, half the pmos width for a tank common mode near 1.0 V
 * at the 1 mA floor each side runs near gm/id 18, so (gmn+gmp)/2 is over twice the tank loss
-xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* twelve fingers of 5 um, like the pmos pair's twelve, so both pairs interleave in mirrored order
+xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.43 pd=63.48 ps=68.77
+xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=9.43 pd=63.48 ps=68.77
 
 .ends xcp
