@@ -242,7 +242,100 @@ def xcp(lib, folder):
     return cell
 
 
-LEAVES = {"xcp": xcp}
+class Mim:
+    """A mim capacitor from magic's generator: bottom plate on third metal, top plate on fourth."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        shapes = {key: [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS[key]] for key in ("m3", "m4")}
+        self.bottom = shapes["m3"][0]
+        self.top = max(shapes["m4"], key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+
+
+def place_mim(cell, mim, x, y, turned=False):
+    """Place a mim and return its bottom and top plates as boxes; turned puts the bottom plate's contact column on the left."""
+    cell.add(gdstk.Reference(mim.cell, (x, y), rotation=3.14159265358979 if turned else 0))
+
+    def moved(b):
+        (x0, y0), (x1, y1) = b
+        if turned:
+            x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+        return (x + x0, y + y0, x + x1, y + y1)
+
+    return moved(mim.bottom), moved(mim.top)
+
+
+# varactors and the fixed bank
+
+def varactor(lib, folder):
+    made = generate({
+        "varactor_bank": mos("n", 25, 0.25, 46),
+        "varactor_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 15, "l": 15}),
+    }, folder)
+    for one in made.values():
+        lib.add(one)
+    bank, mim = Device(made["varactor_bank"]), Mim(made["varactor_mim"])
+    cell = lib.new_cell("varactor")
+
+    # outp bank on the left, outn bank on the right, mirrored about x = 0
+    half = (bank.ring[2] - bank.ring[0]) / 2
+    banks = {"outp": Placed(cell, bank, -half - 1.6, 0), "outn": Placed(cell, bank, half + 1.6, 0)}
+    strips = len(bank.strips)
+    low, high = banks["outp"].ring[1], banks["outp"].ring[3]
+
+    # sources and drains on vctrl, three buses across both banks
+    first, last = banks["outp"].strip(0)[0], banks["outn"].strip(strips - 1)[0]
+    for y in (-8.0, 0.0, 8.0):
+        for placed in banks.values():
+            for index in range(strips):
+                placed.strip_via(cell, index, y - 1.0, y + 1.0)
+        box(cell, "m2", first - 0.3, y - 1.2, last + 0.3, y + 1.2)
+
+    # gate pads joined on first metal, top and bottom rows alternate by finger
+    for net, placed in banks.items():
+        side = -1 if net == "outp" else 1
+        outer = placed.ring[0] - 1.2 if side < 0 else placed.ring[2] + 1.2
+        for pads, sign in ((bank.top, 1), (bank.bottom, -1)):
+            x0, x1 = placed.x + pads[0][0] - pads[0][3] / 2, placed.x + pads[-1][0] + pads[-1][3] / 2
+            edge = placed.y + (pads[0][1] if sign > 0 else pads[0][2])
+            box(cell, "m1", x0, edge, x1, edge + sign * 0.315)
+            cuts(cell, "via1", x0 + 0.1, edge + sign * 0.08, x1 - 0.1, edge + sign * 0.23)
+            box(cell, "m2", min(x0, outer), edge, max(x1, outer), edge + sign * 0.4)
+        box(cell, "m2", outer - 0.4, low + 0.4, outer + 0.4, high - 0.4)
+
+    # the two rings joined across the gap between the banks
+    box(cell, "m1", banks["outp"].ring[2] - 0.23, -3.0, banks["outn"].ring[0] + 0.23, -2.0)
+
+    # fixed bank, each mim's top plate on its own side's gates and its bottom plate crossed over
+    spread = banks["outn"].ring[2] + 3.0 + 8.5
+    plates = {"outp": place_mim(cell, mim, -spread, 0, turned=True), "outn": place_mim(cell, mim, spread, 0)}
+    for net, (bottom, top) in plates.items():
+        side = -1 if net == "outp" else 1
+        outer = banks[net].ring[0] - 1.2 if side < 0 else banks[net].ring[2] + 1.2
+        inner_edge = top[2] if side < 0 else top[0]
+        box(cell, "m4", inner_edge + side * 0.5, -1.5, outer, 1.5)
+        cuts(cell, "via3", outer - 0.35, -1.2, outer + 0.35, 1.2)
+        cuts(cell, "via2", outer - 0.25, -1.2, outer + 0.25, 1.2)
+
+    # crossings on third metal, outp under the banks and outn over them
+    for net, y in (("outp", low - 1.5), ("outn", high + 1.5)):
+        side = -1 if net == "outp" else 1
+        outer = banks[net].ring[0] - 1.2 if side < 0 else banks[net].ring[2] + 1.2
+        other = plates["outn" if net == "outp" else "outp"][0]
+        far = other[0] + 1.0 if side < 0 else other[2] - 1.0
+        box(cell, "m3", min(outer, far) - 0.4, y - 0.5, max(outer, far) + 0.4, y + 0.5)
+        box(cell, "m3", far - 0.5, min(y, other[1] + 0.5), far + 0.5, max(y, other[3] - 0.5))
+        cuts(cell, "via2", outer - 0.25, y - 0.35, outer + 0.25, y + 0.35)
+        box(cell, "m2", outer - 0.4, min(y, low + 0.4), outer + 0.4, max(y, high - 0.4))
+
+    label(cell, "m2", "vctrl", 0, 0)
+    label(cell, "m2", "outp", banks["outp"].ring[0] - 1.2, 0)
+    label(cell, "m2", "outn", banks["outn"].ring[2] + 1.2, 0)
+    label(cell, "m1", "vss", banks["outp"].ring[2] - 0.1, -2.5)
+    return cell
+
+
+LEAVES = {"xcp": xcp, "varactor": varactor}
 
 
 def main():

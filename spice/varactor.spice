@@ -4,10 +4,10 @@
 * gates on the tank, source and drain on vctrl, bulk at vss
 * L 0.25 keeps the large-signal ratio near 2.3, which a 1.8 to 2.5 pF tank needs
 * two devices a side because the kit bins end at 1000 um
-xvp1 vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=87 as=87 pd=607 ps=607
-xvp2 vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=87 as=87 pd=607 ps=607
-xvn1 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=87 as=87 pd=607 ps=607
-xvn2 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=87 as=87 pd=607 ps=607
+xvp1 vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
+xvp2 vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
+xvn1 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
+xvn2 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
 
 * fixed bank, 0.9 pF differential, half of the smallest tank
 * two plates turned opposite ways so each side sees one bottom plate
