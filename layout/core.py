@@ -335,7 +335,218 @@ def varactor(lib, folder):
     return cell
 
 
-LEAVES = {"xcp": xcp, "varactor": varactor}
+def pad_bars(cell, placed, net_layer="m2", reach=None):
+    """Join the alternating gate pads of a short-channel device along its top and bottom on first metal, with second metal over them."""
+    bars = []
+    for pads, sign in ((placed.device.top, 1), (placed.device.bottom, -1)):
+        x0, x1 = placed.x + pads[0][0] - pads[0][3] / 2, placed.x + pads[-1][0] + pads[-1][3] / 2
+        edge = placed.y + (pads[0][1] if sign > 0 else pads[0][2])
+        box(cell, "m1", x0, edge, x1, edge + sign * 0.315)
+        cuts(cell, "via1", x0 + 0.1, edge + sign * 0.08, x1 - 0.1, edge + sign * 0.23)
+        left, right = (min(x0, reach), max(x1, reach)) if reach is not None else (x0, x1)
+        box(cell, net_layer, left, edge, right, edge + sign * 0.4)
+        bars.append((left, min(edge, edge + sign * 0.4), right, max(edge, edge + sign * 0.4)))
+    return bars
+
+
+def resistor_ends(cell):
+    metal = sorted(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["m1"])
+    return sorted(metal, key=lambda b: b[0][1])
+
+
+# tail mirror, enable switch, filter and bypass
+
+def tail(lib, folder):
+    made = generate({
+        "tail_mirror": mos("n", 10, 1, 42),
+        "tail_enable": mos("n", 10, 0.15, 20),
+        "tail_fast": mos("n", 4, 0.15, 1),
+        "tail_filter_cap": mos("n", 20, 4, 1),
+        "tail_filter_res": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 27.5}),
+        "tail_mim_en": ("sky130_fd_pr__cap_mim_m3_1", {"w": 38, "l": 38}),
+        "tail_mim_fast": ("sky130_fd_pr__cap_mim_m3_1", {"w": 22, "l": 22}),
+        "tail_mim_tail": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
+    }, folder)
+    for one in made.values():
+        lib.add(one)
+    cell = lib.new_cell("tail")
+    mirror, enable, fast, filter_cap = (Device(made[name]) for name in ("tail_mirror", "tail_enable", "tail_fast", "tail_filter_cap"))
+
+    # mirror in two equal rows, the reference's four fingers at the centre of both
+    # each row has 21 drain strips, the middle one the reference's
+    rows = [Placed(cell, mirror, 0, 7.0), Placed(cell, mirror, 0, -7.0)]
+    strips = len(mirror.strips)
+    centre = strips // 2
+    sources = list(range(0, strips, 2))
+    drains = [strip for strip in range(1, strips, 2) if strip != centre]
+    gate_x = rows[0].ring[0] - 1.0
+    drain_x = rows[0].ring[2] + 1.0
+    for row in rows:
+        for strip in drains:
+            row.strip_via(cell, strip, 1.4, 4.4)
+        box(cell, "m2", row.strip(0)[0] - 0.3, row.y + 1.2, drain_x + 0.4, row.y + 4.6)
+        for strip in sources:
+            row.strip_via(cell, strip, -4.4, -1.4)
+        box(cell, "m2", row.ring[0], row.y - 4.6, row.ring[2], row.y - 1.2)
+        for side in (-1, 1):
+            row.ring_via(cell, side, row.y - 4.4, row.y - 1.4)
+        for finger in range(len(mirror.top)):
+            if finger not in (centre - 1, centre):
+                row.pad_via(cell, finger, +1)
+        top = row.pad(0, +1)[1]
+        box(cell, "m2", gate_x - 0.4, top, row.pad(len(mirror.top) - 1, +1)[0] + 0.6, top + 0.4)
+        cuts(cell, "via2", gate_x - 0.25, top + 0.1, gate_x + 0.25, top + 0.3)
+
+        # reference: its drain strip lifted at mid height, its two gates taken from below
+        x = row.strip(centre)[0]
+        row.strip_via(cell, centre, -0.7, 0.7)
+        box(cell, "m2", x - 0.4, row.y - 0.9, x + 0.4, row.y + 0.9)
+        cuts(cell, "via2", x - 0.1, row.y - 0.6, x + 0.1, row.y + 0.6)
+        for finger in (centre - 1, centre):
+            row.pad_via(cell, finger, -1)
+        bottom = row.pad(centre, -1)[2]
+        box(cell, "m2", row.pad(centre - 1, -1)[0] - 0.5, bottom - 0.4, row.pad(centre, -1)[0] + 0.5, bottom)
+        cuts(cell, "via2", x - 0.1, bottom - 0.3, x + 0.1, bottom - 0.1)
+        cuts(cell, "via2", drain_x - 0.25, row.y + 1.5, drain_x + 0.25, row.y + 4.3)
+    ref_x = rows[0].strip(centre)[0]
+    channel = rows[0].ring[3] + 2.0
+    tracks = {"ref": channel, "gate": channel + 1.5, "fast": channel + 3.0}
+    box(cell, "m3", ref_x - 0.4, rows[1].pad(centre, -1)[2] - 0.45, ref_x + 0.4, tracks["ref"])
+    box(cell, "m3", gate_x - 0.4, rows[1].pad(0, +1)[1] - 0.05, gate_x + 0.4, rows[0].pad(0, +1)[1] + 0.45)
+    box(cell, "m2", gate_x - 0.4, rows[0].pad(0, +1)[1], gate_x + 0.4, tracks["gate"] + 0.4)
+    cuts(cell, "via2", gate_x - 0.25, tracks["gate"] - 0.1, gate_x + 0.25, tracks["gate"] + 0.1)
+    box(cell, "m3", drain_x - 0.4, rows[1].y + 1.2, drain_x + 0.4, rows[0].y + 4.6)
+
+    # enable switch beside the mirror: tail above, the mirror's drain below, gate pads on both edges
+    switch = Placed(cell, enable, drain_x + 3.5 + (enable.ring[2] - enable.ring[0]) / 2, 0)
+    en_x = switch.ring[2] + 1.0
+    tail_x = switch.ring[2] - 0.6
+    for strip in range(len(enable.strips)):
+        if strip % 2:
+            switch.strip_via(cell, strip, 1.4, 4.4)
+        else:
+            switch.strip_via(cell, strip, -4.4, -1.4)
+    box(cell, "m2", switch.strip(0)[0] - 0.3, 1.2, tail_x + 0.4, 4.6)
+    box(cell, "m2", drain_x - 0.4, -4.6, switch.strip(len(enable.strips) - 1)[0] + 0.3, -1.2)
+    cuts(cell, "via2", drain_x - 0.25, -4.3, drain_x + 0.25, -1.5)
+    box(cell, "m3", drain_x - 0.4, -4.6, drain_x + 0.4, rows[1].y + 4.6)
+    bars = pad_bars(cell, switch, reach=en_x)
+    box(cell, "m2", en_x - 0.4, bars[1][1], en_x + 0.4, bars[0][3])
+
+    # bypass switch above the enable switch: drain on ref, source on gate, gate on fast
+    bypass = Placed(cell, fast, switch.x, switch.ring[3] + 1.2 + (fast.ring[3] - fast.ring[1]) / 2)
+    ref_stub = bypass.strip(0)[0] - 0.35
+    gate_stub = bypass.strip(1)[0] + 0.35
+    for index, (net, stub) in enumerate((("ref", ref_stub), ("gate", gate_stub))):
+        x = bypass.strip(index)[0]
+        cuts(cell, "via1", x - 0.075, bypass.y - 1.2, x + 0.075, bypass.y - 0.3)
+        box(cell, "m2", min(x, stub) - 0.13, bypass.y - 1.285, max(x, stub) + 0.13, bypass.y - 0.215)
+        box(cell, "m2", stub - 0.13, bypass.y - 1.285, stub + 0.13, tracks[net])
+        cuts(cell, "via2", stub - 0.1, tracks[net] - 0.1, stub + 0.1, tracks[net] + 0.1)
+    bypass.pad_via(cell, 0, +1)
+    fast_x = bypass.pad(0, +1)[0]
+    box(cell, "m2", fast_x - 0.13, bypass.pad(0, +1)[1], fast_x + 0.13, tracks["fast"])
+    cuts(cell, "via2", fast_x - 0.1, tracks["fast"] - 0.1, fast_x + 0.1, tracks["fast"] + 0.1)
+
+    # filter capacitors left of the mirror, sources and drains strapped to their rings
+    caps = []
+    x = gate_x - 2.5 - (filter_cap.ring[2] - filter_cap.ring[0]) / 2
+    for _ in range(2):
+        placed = Placed(cell, filter_cap, x, 0)
+        for index, side in ((0, -1), (1, 1)):
+            sx = placed.strip(index)[0]
+            edge = placed.ring[0] if side < 0 else placed.ring[2]
+            box(cell, "m1", min(sx, edge), -1.0, max(sx, edge), 1.0)
+        placed.pad_via(cell, 0, +1)
+        px = placed.pad(0, +1)[0]
+        box(cell, "m2", px - 0.5, placed.pad(0, +1)[1], px + 0.5, tracks["gate"])
+        cuts(cell, "via2", px - 0.3, tracks["gate"] - 0.1, px + 0.3, tracks["gate"] + 0.1)
+        caps.append(placed)
+        x -= (filter_cap.ring[2] - filter_cap.ring[0]) + 1.0
+
+    # filter resistor in four series bars, ref at the first bar's top and gate at the last bar's top
+    resistor = made["tail_filter_res"]
+    (rl, rb), (rr, rt) = resistor.bounding_box()
+    ends = resistor_ends(resistor)
+    pitch = rr - rl + 0.6
+    bars_x = [caps[-1].ring[0] - 2.0 - (rr - rl) / 2 - k * pitch for k in range(4)]
+    for bx in bars_x:
+        cell.add(gdstk.Reference(resistor, (bx, 0)))
+    low_end, high_end = ends[0], ends[-1]
+    for k in range(3):
+        end = low_end if k % 2 == 0 else high_end
+        y0, y1 = end[0][1], end[1][1]
+        box(cell, "m1", bars_x[k + 1] - 0.125, y0, bars_x[k] + 0.125, y1)
+    for bx, net in ((bars_x[0], "ref"), (bars_x[3], "gate")):
+        y0, y1 = high_end[0][1], high_end[1][1]
+        cuts(cell, "via1", bx - 0.075, y0 + 0.2, bx + 0.075, y1 - 0.2)
+        box(cell, "m2", bx - 0.13, y0 + 0.115, bx + 0.13, tracks[net])
+        cuts(cell, "via2", bx - 0.1, tracks[net] - 0.1, bx + 0.1, tracks[net] + 0.1)
+    left = bars_x[3] - 0.6
+    for net, y in tracks.items():
+        right = {"ref": max(ref_x, ref_stub), "gate": gate_stub, "fast": fast_x}[net] + 0.4
+        start = left if net != "fast" else fast_x - 0.4
+        box(cell, "m3", start, y - 0.3, right, y + 0.3)
+
+    # mim row under the mirror, top plates on fourth metal and bottom plates joined on third
+    mims = {}
+    x_right = drain_x
+    for name, net in (("tail_mim_fast", "fast"), ("tail_mim_tail", "tail"), ("tail_mim_en", "en")):
+        mim = Mim(made[name])
+        width = mim.bottom[1][0] - mim.bottom[0][0]
+        height = mim.bottom[1][1] - mim.bottom[0][1]
+        x = x_right - width / 2
+        y = rows[1].ring[1] - 6.0 - height / 2
+        mims[net] = place_mim(cell, mim, x, y)
+        x_right -= width + 2.5
+    order = ["fast", "tail", "en"]
+    for right_net, left_net in zip(order, order[1:]):
+        right_plate, left_plate = mims[right_net][0], mims[left_net][0]
+        y = max(right_plate[1], left_plate[1]) + 2.0
+        box(cell, "m3", left_plate[2] - 0.5, y, right_plate[0] + 0.5, y + 3.0)
+
+    # switch nets down the right edge: tail on third metal, then fourth metal to its plate
+    tail_drop, en_drop, fast_drop = en_x + 2.0, en_x + 3.5, en_x + 5.0
+    lines = {"en": rows[1].ring[1] - 2.0, "tail": rows[1].ring[1] - 3.5, "fast": rows[1].ring[1] - 5.0}
+    cuts(cell, "via2", tail_x - 0.25, 1.5, tail_x + 0.25, 4.3)
+    box(cell, "m3", tail_x - 0.4, 1.2, tail_drop + 0.4, 4.6)
+    box(cell, "m2", en_x - 0.4, -0.4, en_drop + 0.4, 0.4)
+    cuts(cell, "via2", en_drop - 0.25, -0.25, en_drop + 0.25, 0.25)
+    box(cell, "m3", fast_drop - 0.4, lines["fast"] - 0.5, fast_drop + 0.4, tracks["fast"] + 0.3)
+    box(cell, "m3", fast_x - 0.4, tracks["fast"] - 0.3, fast_drop + 0.4, tracks["fast"] + 0.3)
+    for net, drop in (("en", en_drop), ("tail", tail_drop), ("fast", fast_drop)):
+        y = lines[net]
+        top = 4.6 if net == "tail" else 0.4
+        if net != "fast":
+            box(cell, "m3", drop - 0.4, y - 0.5, drop + 0.4, top)
+        cuts(cell, "via3", drop - 0.25, y - 0.25, drop + 0.25, y + 0.25)
+        plate = mims[net][1]
+        px = (plate[0] + plate[2]) / 2
+        box(cell, "m4", px - 0.5, y - 0.5, drop + 0.4, y + 0.5)
+        box(cell, "m4", px - 0.5, plate[3] - 1.0, px + 0.5, y + 0.5)
+
+    # bottom plates to the mirror's rings
+    vss_x = rows[1].ring[0] + 0.115
+    box(cell, "m3", vss_x - 0.4, mims["en"][0][3] - 1.0, vss_x + 0.4, rows[1].y - 3.2)
+    cuts(cell, "via2", vss_x - 0.1, rows[1].y - 4.3, vss_x + 0.1, rows[1].y - 3.5)
+
+    # rings joined on first metal: the two mirror rows, then the filter capacitors
+    for side in (0, 2):
+        x = rows[0].ring[side] + (0.115 if side == 0 else -0.115)
+        box(cell, "m1", x - 0.115, rows[1].ring[3] - 0.5, x + 0.115, rows[0].ring[1] + 0.5)
+    box(cell, "m1", caps[1].ring[2] - 0.23, -0.4, caps[0].ring[0] + 0.23, 0.4)
+    box(cell, "m1", caps[0].ring[2] - 0.23, -0.4, rows[0].ring[0] + 0.23, 0.4)
+
+    label(cell, "m1", "vss", rows[1].ring[2] - 0.1, rows[1].y)
+    label(cell, "m3", "ref", ref_x, tracks["ref"])
+    label(cell, "m3", "gate", gate_x, tracks["gate"])
+    label(cell, "m3", "fast", fast_drop, tracks["fast"])
+    label(cell, "m2", "tail", tail_x - 1.0, 3.0)
+    label(cell, "m2", "en", en_x, 0)
+    return cell
+
+
+LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail}
 
 
 def main():
