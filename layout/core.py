@@ -546,7 +546,155 @@ def tail(lib, folder):
     return cell
 
 
-LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail}
+# comparator: one row of guarded devices under a channel of third-metal tracks, one track a net
+
+SUPPLIES = ("vdd", "vss")
+
+
+class Channel:
+    """Third-metal tracks above a row, one a net, reached by second-metal stubs that rise from the devices."""
+
+    def __init__(self, bottom, nets, pitch=0.8):
+        self.y = {net: bottom + k * pitch for k, net in enumerate(nets)}
+        self.reach = {}
+
+    def stub(self, cell, net, x, y):
+        top = self.y[net]
+        box(cell, "m2", x - 0.13, y, x + 0.13, top)
+        cuts(cell, "via2", x - 0.1, top - 0.1, x + 0.1, top + 0.1)
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def draw(self, cell):
+        for net, (low, high) in self.reach.items():
+            box(cell, "m3", low - 0.3, self.y[net] - 0.2, high + 0.3, self.y[net] + 0.2)
+
+
+def hook(cell, placed, index, outward, channel, net):
+    """Take a source or drain strip up to its track: via at mid height, a jog outward, then a stub."""
+    x, bottom, top = placed.strip(index)
+    half = min(0.4, (top - bottom) / 2 - 0.085)
+    cuts(cell, "via1", x - 0.075, placed.y - half, x + 0.075, placed.y + half)
+    target = x + outward * 0.4
+    box(cell, "m2", min(x, target) - 0.13, placed.y - half - 0.085, max(x, target) + 0.13, placed.y + half + 0.085)
+    channel.stub(cell, net, target, placed.y)
+
+
+def tie(cell, placed, index, side):
+    """Strap a source strip to its own guard ring on first metal."""
+    x = placed.strip(index)[0]
+    edge = placed.ring[0] if side < 0 else placed.ring[2]
+    box(cell, "m1", min(x, edge), placed.y - 0.1, max(x, edge), placed.y + 0.1)
+
+
+def gate_hook(cell, placed, finger, channel, net, shift=0.0):
+    x, bottom, top = placed.pad(finger, +1)
+    x += shift
+    cuts(cell, "via1", x - 0.075, bottom + 0.08, x + 0.075, bottom + 0.23)
+    channel.stub(cell, net, x, bottom + 0.1)
+
+
+def strongarm(lib, folder):
+    sizes = {
+        "sa_n042": mos("n", 0.42, 0.15, 1), "sa_n084": mos("n", 0.84, 0.15, 1), "sa_n1": mos("n", 1, 0.15, 1),
+        "sa_n2s": mos("n", 2, 0.15, 1), "sa_n2": mos("n", 2, 0.5, 1), "sa_input": mos("n", 4, 0.5, 2),
+        "sa_p042": mos("p", 0.42, 0.15, 1), "sa_p084": mos("p", 0.84, 0.15, 1), "sa_p1": mos("p", 1, 0.15, 1),
+        "sa_p2": mos("p", 2, 0.5, 1),
+    }
+    made = generate(sizes, folder)
+    for one in made.values():
+        lib.add(one)
+    devices = {name: Device(made[name]) for name in sizes}
+
+    # the comparator is two halves, the second the first turned by 180 degrees about the origin,
+    # so every net of a pair sees the partner's wiring exactly; the half holds the lp side
+    half = lib.new_cell("strongarm_half")
+    pmos = [("sa_p084", "vdd", "outb", "out"), ("sa_p084", "vdd", "setb", "out"), ("sa_p084", "vdd", "lpb", "setb"),
+            ("sa_p042", "vdd", "lp", "lpb"), ("sa_p1", "vdd", "clk", "dp"), ("sa_p1", "vdd", "clk", "lp"),
+            ("sa_p2", "vdd", "ln", "lp")]
+    nmos = [("sa_n084", "vss", "outb", "sset"), ("sa_n084", "sset", "setb", "out"), ("sa_n042", "vss", "lpb", "setb"),
+            ("sa_n1", "vss", "lp", "lpb"), ("sa_n2", "dp", "ln", "lp"),
+            ("sa_input", ("dp", "tail", "dn"), ("inp", "inn")), ("sa_n2s", "vss", "clk", "tail")]
+    partner = {"lp": "ln", "dp": "dn", "out": "outb", "inp": "inn", "clk": "clk", "tail": "tail", "vdd": "vdd"}
+    nets = ["tail", "out", "outb", "inp", "inn", "sset", "setb", "lpb", "lp", "ln", "dp", "dn", "clk", "vdd"]
+    tallest = max(device.ring[3] for device in devices.values())
+    channel = Channel(tallest + 1.2, nets)
+
+    width = sum(devices[key].ring[2] - devices[key].ring[0] + 0.7 for key, *_ in pmos + nmos) + 2.0
+    x = -width + 0.35
+    placed_row = []
+    for kind, group in (("p", pmos), ("n", nmos)):
+        for entry in group:
+            device = devices[entry[0]]
+            radius = (device.ring[2] - device.ring[0]) / 2
+            placed_row.append((kind, entry, Placed(half, device, x + radius, 0)))
+            x += 2 * radius + 0.7
+        x += 2.0
+
+    for kind, entry, placed in placed_row:
+        if entry[0] == "sa_input":
+            strips, gates = entry[1], entry[2]
+            hook(half, placed, 0, -1, channel, strips[0])
+            hook(half, placed, 2, +1, channel, strips[2])
+            sx = placed.strip(1)[0]
+            cuts(half, "via1", sx - 0.075, placed.y - 0.6, sx + 0.075, placed.y + 0.6)
+            channel.stub(half, strips[1], sx, placed.y)
+            gate_hook(half, placed, 0, channel, gates[0], -0.1)
+            gate_hook(half, placed, 1, channel, gates[1], +0.1)
+            continue
+        _, left, gate, right = entry
+        for index, net, side in ((0, left, -1), (1, right, +1)):
+            if net in SUPPLIES:
+                tie(half, placed, index, side)
+            else:
+                hook(half, placed, index, side, channel, net)
+        gate_hook(half, placed, 0, channel, gate)
+
+    # rings strapped along each group, the last nmos ring across the centre to its turned copy
+    for (kind, _, one), (other_kind, _, other) in zip(placed_row, placed_row[1:]):
+        if kind == other_kind:
+            box(half, "m1", one.ring[2] - 0.23, -0.1, other.ring[0] + 0.23, 0.1)
+    box(half, "m1", placed_row[-1][2].ring[2] - 0.23, -0.1, 0, 0.1)
+
+    # vdd from the outer ring side to its track
+    outer = placed_row[0][2]
+    outer.ring_via(half, -1, -0.1, 0.1)
+    channel.stub(half, "vdd", outer.ring[0] + 0.115, 0)
+
+    # links to the turned copy on fourth metal: each net's track runs right to its link, and the
+    # partner's track left to the image of it, so the turned copy's track meets the link below
+    for k, net in enumerate(partner):
+        at = 1.0 + 1.2 * k
+        other = partner[net]
+        for name, end in ((net, at), (other, -at)):
+            low, high = channel.reach[name]
+            channel.reach[name] = (min(low, end), max(high, end))
+        top, bottom = channel.y[net], -channel.y[other]
+        box(half, "m4", at - 0.2, bottom - 0.2, at + 0.2, top + 0.2)
+        cuts(half, "via3", at - 0.1, top - 0.1, at + 0.1, top + 0.1)
+        cuts(half, "via3", at - 0.1, bottom - 0.1, at + 0.1, bottom + 0.1)
+    channel.draw(half)
+
+    group = [p for kind, _, p in placed_row if kind == "p"]
+    box(half, "nwell", min(p.ring[0] for p in group) - 0.2, min(p.ring[1] for p in group) - 0.2,
+        max(p.ring[2] for p in group) + 0.2, max(p.ring[3] for p in group) + 0.2)
+
+    cell = lib.new_cell("strongarm")
+    cell.add(gdstk.Reference(half, (0, 0)))
+    cell.add(gdstk.Reference(half, (0, 0), rotation=3.14159265358979))
+    first_n = next(p for kind, _, p in placed_row if kind == "n")
+    label(cell, "m1", "vss", first_n.ring[0] + 0.115, 0)
+    label(cell, "m1", "vdd", outer.ring[0] + 0.115, 0)
+    for net in ("inp", "clk", "out"):
+        low, high = channel.reach[net]
+        label(cell, "m3", net, low, channel.y[net])
+    for net in ("inn", "outb"):
+        low, high = channel.reach[net]
+        label(cell, "m3", net, low, channel.y[net])
+    return cell
+
+
+LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail, "strongarm": strongarm}
 
 
 def main():

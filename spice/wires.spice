@@ -5,12 +5,9 @@
 cwoutp outp vss 60f
 cwoutn outn vss 60f
 
-* mim bottom plates of the fixed bank, about 4% of the plate
-cwbotp outp vss 18f
-cwbotn outn vss 18f
-
+* tail node between the pair and the tail cell, at the top
 ctail tail vss 25f
-cgate gate vss 15f
+
 cdet det vss 10f
 cvth vth vss 10f
 cref ref vss 15f
