@@ -2,9 +2,9 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid logic test typical signoff check clean
+.PHONY: all cosim gmid layout logic test typical signoff check clean
 
-all: cosim gmid
+all: cosim gmid layout
 
 cosim: $(BUILD)/cosim/cal_sar_cosim.vvp
 
@@ -15,6 +15,9 @@ $(BUILD)/cosim/cal_sar_cosim.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 gmid:
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
 
+layout:
+	$(PYTHON) layout/core.py --out $(BUILD)/gds --work $(BUILD)/magic
+
 logic:
 	bash benches/logic.sh
 
@@ -24,7 +27,7 @@ test:
 typical: cosim
 	signoff sim signoff/vco.toml system --corner tt_027C_1v80
 
-signoff: cosim
+signoff: cosim layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: all test signoff

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["xcp", "varactor", "tail", "strongarm"]
+
+# drawing layers only, so the picture shows wells, diffusion, poly and the metals
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="picture of the drawn core leaves")
+    parser.add_argument("--gds", default=str(ROOT / "build/gds"))
+    parser.add_argument("--out", default=str(ROOT / "doc/core_layout.png"))
+    parser.add_argument("--width", type=int, default=1200)
+    options = parser.parse_args()
+
+    # the leaves side by side under one top cell, 10 um apart
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("core")
+    x = 0.0
+    for name in LEAVES:
+        leaf = db.Layout()
+        leaf.read(str(Path(options.gds) / f"{name}.gds"))
+        source = leaf.top_cell()
+        target = core.create_cell(name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 10.0
+    combined = ROOT / "build/core_layout.gds"
+    combined.parent.mkdir(parents=True, exist_ok=True)
+    core.write(str(combined))
+
+    view = lay.LayoutView()
+    view.load_layout(str(combined), True)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.is_file():
+        view.load_layer_props(str(properties))
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+    view.max_hier()
+    extent = top.dbbox()
+    height = max(200, int(options.width * extent.height() / extent.width()) + 40)
+    view.resize(options.width, height)
+    view.zoom_box(extent.enlarged(5.0, 5.0))
+    view.save_image(options.out, options.width, height)
+    print(f"wrote {options.out} ({options.width} x {height})")
+
+
+if __name__ == "__main__":
+    main()

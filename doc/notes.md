@@ -75,3 +75,49 @@ With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 
 ## Start without the kick
 
 A system run at tt with the fixture's kick set to zero (outside CI, on the netlist before the threshold change) started and searched exactly as with the kick on the same netlist: amplitude 1.209 V and code 14 in both. It was not repeated on the present netlist. So the enable transient alone already breaks the tank's symmetry in ngspice, and the kick is not what starts the oscillation in these benches. Which asymmetry does it was not traced. It stays in every whole-VCO deck so that the start does not rest on numerical asymmetry.
+
+## Gate pads under the first metal's minimum area
+
+Magic's MOS generator draws each poly contact's first-metal pad 0.31 by 0.23 um (0.29 by 0.23 um at L 0.15), under the 0.083 um2 minimum area, so every unused pad of the first cross-coupled pair failed met1.6 in Magic and m1.6 in KLayout. `layout/core.py` now stretches every gate pad away from the channel to 0.315 um when it places a device, which also leaves room for the 0.085 um via1 enclosure on the pads that are used.
+
+## Guard-ring vias at the corners
+
+Asking the generator for first-metal vias on all four sides of a guard ring left mcon cuts 0.19 um too close and a sliver of metal under 0.14 um at each corner. The rings now carry vias on their left and right sides only, and every strap to a ring lands there.
+
+## Mirror gates left off the gate net
+
+The first tail layout brought the mirror's gate bars up to the gate track on second metal and stopped there, with no via2 onto the third-metal track. LVS found the 80 mirror fingers on a net of their own and the filter, the bypass switch and the port on another. The via was added.
+
+## Sources reached only through the substrate
+
+The upper mirror row's sources and both filter capacitors' sources and drains were tied to their own guard rings, and those rings reached the vss port only through the substrate. The sign-off LVS refuses a source fed only through the well or substrate. The rings are now joined on first metal: the two mirror rows at both ends, and the filter capacitors to each other and to the mirror.
+
+## Tail rule errors
+
+The first complete tail layout failed DRC in five ways, each fixed in the script:
+
+| rule | cause | fix |
+|---|---|---|
+| psdm.1 | the bypass switch's ring 0.6 um above the enable switch's | 1.2 um between the rings |
+| via.1a_b | two via1 columns on one ring side overlapped into one long cut | the mim bottom plates reach the mirror's vss bus through via2 instead |
+| via2.4, via2.4a | via2 on 0.26 um second-metal stubs | every via2 gets its own 0.085 um enclosure |
+| capm.11 | mim plates 1.0 um apart, under the 1.34 um from a capm edge to another plate | 2.5 um between the mim plates |
+| met3.3c | 2 um straps between the large bottom plates | 3 um straps |
+
+The 38 by 38 um mim on EN is drawn as one device, above the generator's own 30 um limit, and passes both decks.
+
+## Implant spacing between comparator rings
+
+With 0.5 um between the comparator's guard rings, the rings' nsdm and psdm came 0.31 um apart, under the 0.38 um of nsdm.1 and psdm.1. The rings are now 0.7 um apart.
+
+## Comparator offset from one routing channel
+
+The first comparator layout put every device in one row under one channel of third-metal tracks. Extracted, it decided high at all eight strobes of the decision bench (4 of 8 wrong at every corner), and the comparator bench without mismatch (`signoff sim signoff/vco.toml comparator --corner tt_027C_1v80 --samples 0`) gave an offset of -11.4 mV, against -0.13 mV on the schematic. The extraction showed each net of a pair with 0.5 to 7 fF more or less than its partner, from the tracks it ran beside and the stubs that crossed it. A track order mirrored about clk did not help, because the nets of the right half still rose higher. The comparator is now drawn as two halves, the second the first turned by 180 degrees about the centre, with the pair's links on fourth metal, so each net sees exactly its partner's wiring. The clocked tail is split into two 2 um halves for this, which LVS merges. The decision bench then made no wrong decision at any of the three corners (extracted).
+
+## Negative conductance at the floor
+
+The cross-coupled pairs were sized for (gmn+gmp)/2 over twice the tank loss at the 1 mA floor, assuming gm/id near 18. The new negative-conductance bench of the xcp configuration (2.44 GHz, coil loss as a parallel conductance of 3.2 mS) gave 1.48 times the loss at tt on the schematic and 1.48, 1.76 and 1.29 times at tt, ss and ff on the extracted layout. An operating point at tt on the schematic showed gm/id of 12.7 for the NMOS and 7.6 for the PMOS devices at 0.5 mA a side. The core still starts at code 0 at every corner, but with less margin than budgeted, so the row is pending.
+
+## Varactor range, small and large signal
+
+The varactor configuration's row is the small-signal ratio of differential capacitance between VCTRL 0.2 and 1.6 V at a 1.0 V common mode, against the tank's 2.50 to 1.80 pF. Extracted it is 1.42 at tt, 1.38 at ss and 1.46 at ff (1.45 at tt on the schematic), and the row holds at tt, where the budget is set. A large-signal version of the bench (1.2 V differential peak at 2.44 GHz, the fundamental of the current over eight cycles, run once per corner outside CI) gave 1.354 at tt, 1.307 at ss and 1.398 at ff extracted, and 1.377 at tt on the schematic, under the 1.39 of the budget. The whole VCO still covers 2.38 to 2.50 GHz, which the tuning rows judge.
