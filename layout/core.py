@@ -184,39 +184,39 @@ def xcp(lib, folder):
     # pmos: outn plate on top, vdd bus, outp plate below
     # mp1 (A) has its drain on outp and its gate on outn, mp2 (B) the other way round
     for strip in drains["B"]:
-        pmos.strip_via(cell, strip, 2.0, 4.7)
+        pmos.strip_via(cell, strip, 3.6, 4.7)
     for finger in fingers("A"):
         pmos.pad_via(cell, finger, +1)
-    box(cell, "m2", *span[:1], pmos.y + 1.8, span[1], pmos.y + 5.6)
+    box(cell, "m2", span[0], pmos.y + 3.4, span[1], pmos.y + 5.6)
     for strip in drains["A"]:
-        pmos.strip_via(cell, strip, -4.7, -2.0)
+        pmos.strip_via(cell, strip, -4.7, -3.6)
     for finger in fingers("B"):
         pmos.pad_via(cell, finger, -1)
-    box(cell, "m2", span[0], pmos.y - 5.6, span[1], pmos.y - 1.8)
+    box(cell, "m2", span[0], pmos.y - 5.6, span[1], pmos.y - 3.4)
     for strip in [0, 26] + sources:
-        pmos.strip_via(cell, strip, -1.0, 1.0)
-    box(cell, "m2", pmos.ring[0], pmos.y - 1.2, pmos.ring[2], pmos.y + 1.2)
+        pmos.strip_via(cell, strip, -0.6, 0.6)
+    box(cell, "m2", pmos.ring[0], pmos.y - 0.8, pmos.ring[2], pmos.y + 0.8)
     for side in (-1, 1):
-        pmos.ring_via(cell, side, pmos.y - 1.0, pmos.y + 1.0)
+        pmos.ring_via(cell, side, pmos.y - 0.6, pmos.y + 0.6)
 
     # dummies at both ends, gate and outer strip on vdd
     for finger in (0, 25):
         x = pmos.pad(finger, +1)[0]
         pmos.pad_via(cell, finger, +1)
-        box(cell, "m2", x - 0.13, pmos.y + 1.0, x + 0.13, pmos.pad(finger, +1)[1] + 0.315)
+        box(cell, "m2", x - 0.13, pmos.y + 0.6, x + 0.13, pmos.pad(finger, +1)[1] + 0.315)
 
     # nmos: outp plate on top, tail bus, outn plate below
     # mn1 (A) has its drain on outp and its gate on outn, mn2 (B) the other way round
     for strip in drains["A"]:
-        nmos.strip_via(cell, strip, 1.0, 2.3)
+        nmos.strip_via(cell, strip, 1.7, 2.3)
     for finger in fingers("B"):
         nmos.pad_via(cell, finger, +1)
-    box(cell, "m2", span[0], nmos.y + 0.8, span[1], nmos.y + 3.1)
+    box(cell, "m2", span[0], nmos.y + 1.5, span[1], nmos.y + 3.1)
     for strip in drains["B"]:
-        nmos.strip_via(cell, strip, -2.3, -1.0)
+        nmos.strip_via(cell, strip, -2.3, -1.7)
     for finger in fingers("A"):
         nmos.pad_via(cell, finger, -1)
-    box(cell, "m2", span[0], nmos.y - 3.1, span[1], nmos.y - 0.8)
+    box(cell, "m2", span[0], nmos.y - 3.1, span[1], nmos.y - 1.5)
     for strip in [0, 26] + sources:
         nmos.strip_via(cell, strip, -0.4, 0.4)
     box(cell, "m2", nmos.ring[0], nmos.y - 0.5, nmos.ring[2] + 1.5, nmos.y + 0.5)
@@ -228,15 +228,15 @@ def xcp(lib, folder):
         box(cell, "m2", x - 0.13, nmos.y + 0.4, x + 0.13, nmos.pad(finger, +1)[1] + 0.315)
 
     # outp joins between the arrays, outn crosses over on third metal
-    box(cell, "m2", span[0], nmos.y + 0.8, span[1], pmos.y - 1.8)
+    box(cell, "m2", span[0], nmos.y + 1.5, span[1], pmos.y - 3.4)
     for x in (-6.0, -2.0, 2.0, 6.0):
-        cuts(cell, "via2", x - 0.35, pmos.y + 2.0, x + 0.35, pmos.y + 5.4)
-        cuts(cell, "via2", x - 0.35, nmos.y - 2.9, x + 0.35, nmos.y - 1.0)
-        box(cell, "m3", x - 0.45, nmos.y - 3.0, x + 0.45, pmos.y + 5.5)
+        cuts(cell, "via2", x - 0.2, pmos.y + 3.6, x + 0.2, pmos.y + 5.4)
+        cuts(cell, "via2", x - 0.2, nmos.y - 2.9, x + 0.2, nmos.y - 1.7)
+        box(cell, "m3", x - 0.3, nmos.y - 3.0, x + 0.3, pmos.y + 5.5)
 
     label(cell, "m1", "vdd", pmos.ring[0] + 0.1, pmos.y)
     label(cell, "m1", "vss", nmos.ring[0] + 0.1, nmos.y)
-    label(cell, "m2", "outn", 0, pmos.y + 3.5)
+    label(cell, "m2", "outn", 0, pmos.y + 4.5)
     label(cell, "m2", "outp", 0, (pmos.y + nmos.y) / 2)
     label(cell, "m2", "tail", nmos.ring[2] + 1.0, nmos.y)
     return cell
@@ -283,13 +283,13 @@ def varactor(lib, folder):
     strips = len(bank.strips)
     low, high = banks["outp"].ring[1], banks["outp"].ring[3]
 
-    # sources and drains on vctrl, three buses across both banks
+    # sources and drains on vctrl, one narrow bus across both banks
+    # vctrl carries no dc current, and every um2 of bus over the gates adds fixed capacitance to the tank
     first, last = banks["outp"].strip(0)[0], banks["outn"].strip(strips - 1)[0]
-    for y in (-8.0, 0.0, 8.0):
-        for placed in banks.values():
-            for index in range(strips):
-                placed.strip_via(cell, index, y - 1.0, y + 1.0)
-        box(cell, "m2", first - 0.3, y - 1.2, last + 0.3, y + 1.2)
+    for placed in banks.values():
+        for index in range(strips):
+            placed.strip_via(cell, index, -0.2, 0.2)
+    box(cell, "m2", first - 0.3, -0.4, last + 0.3, 0.4)
 
     # gate pads joined on first metal, top and bottom rows alternate by finger
     for net, placed in banks.items():
