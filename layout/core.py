@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
 
 LAYERS = {
-    "nwell": (64, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "nwell": (64, 20), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
 }
-LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
 # cut, space, lower metal, upper metal, enclosure below (x, y), enclosure above (x, y)
 VIAS = {
@@ -34,7 +34,7 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
 
 
-def cuts(cell, kind, x0, y0, x1, y1, metals=True):
+def cuts(cell, kind, x0, y0, x1, y1):
     """Fill a box with cuts of one via kind, with the metals below and above enclosing them."""
     size, space, lower, upper, below, above = VIAS[kind]
     x0, x1 = sorted((x0, x1))
@@ -49,9 +49,8 @@ def cuts(cell, kind, x0, y0, x1, y1, metals=True):
             x, y = snap(left + column * pitch), snap(bottom + row * pitch)
             box(cell, kind, x, y, x + size, y + size)
     span = (snap(left), snap(bottom), snap(left + (columns - 1) * pitch + size), snap(bottom + (rows - 1) * pitch + size))
-    if metals:
-        for metal, (ex, ey) in ((lower, below), (upper, above)):
-            box(cell, metal, span[0] - ex, span[1] - ey, span[2] + ex, span[3] + ey)
+    for metal, (ex, ey) in ((lower, below), (upper, above)):
+        box(cell, metal, span[0] - ex, span[1] - ey, span[2] + ex, span[3] + ey)
     return span
 
 
@@ -68,8 +67,6 @@ class Device:
     def __init__(self, cell):
         self.cell = cell
         metal = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYERS["m1"]]
-        (left, bottom), (right, top) = cell.bounding_box()
-        self.bounds = (left, bottom, right, top)
         rim = [min(b[0][0] for b in metal), min(b[0][1] for b in metal), max(b[1][0] for b in metal), max(b[1][1] for b in metal)]
         self.ring = rim
 
@@ -137,7 +134,7 @@ class Placed:
         cuts(cell, "via1", x - 0.075, self.y + y0, x + 0.075, self.y + y1)
 
     def pad_via(self, cell, finger, side):
-        """Via1 on a gate pad, with the pad's first metal stretched away from the channel to enclose it."""
+        """Via1 on a gate pad, in the part stretched away from the channel."""
         pads = self.device.top if side > 0 else self.device.bottom
         x, bottom, top, width = pads[finger]
         x += self.x
@@ -242,6 +239,20 @@ def xcp(lib, folder):
     return cell
 
 
+def pad_bars(cell, placed, reach):
+    """Join the alternating gate pads of a short-channel device along its top and bottom on first metal, with second metal over them."""
+    bars = []
+    for pads, sign in ((placed.device.top, 1), (placed.device.bottom, -1)):
+        x0, x1 = placed.x + pads[0][0] - pads[0][3] / 2, placed.x + pads[-1][0] + pads[-1][3] / 2
+        edge = placed.y + (pads[0][1] if sign > 0 else pads[0][2])
+        box(cell, "m1", x0, edge, x1, edge + sign * 0.315)
+        cuts(cell, "via1", x0 + 0.1, edge + sign * 0.08, x1 - 0.1, edge + sign * 0.23)
+        left, right = min(x0, reach), max(x1, reach)
+        box(cell, "m2", left, edge, right, edge + sign * 0.4)
+        bars.append((left, min(edge, edge + sign * 0.4), right, max(edge, edge + sign * 0.4)))
+    return bars
+
+
 class Mim:
     """A mim capacitor from magic's generator: bottom plate on third metal, top plate on fourth."""
 
@@ -295,12 +306,7 @@ def varactor(lib, folder):
     for net, placed in banks.items():
         side = -1 if net == "outp" else 1
         outer = placed.ring[0] - 1.2 if side < 0 else placed.ring[2] + 1.2
-        for pads, sign in ((bank.top, 1), (bank.bottom, -1)):
-            x0, x1 = placed.x + pads[0][0] - pads[0][3] / 2, placed.x + pads[-1][0] + pads[-1][3] / 2
-            edge = placed.y + (pads[0][1] if sign > 0 else pads[0][2])
-            box(cell, "m1", x0, edge, x1, edge + sign * 0.315)
-            cuts(cell, "via1", x0 + 0.1, edge + sign * 0.08, x1 - 0.1, edge + sign * 0.23)
-            box(cell, "m2", min(x0, outer), edge, max(x1, outer), edge + sign * 0.4)
+        pad_bars(cell, placed, outer)
         box(cell, "m2", outer - 0.4, low + 0.4, outer + 0.4, high - 0.4)
 
     # the two rings joined across the gap between the banks
@@ -333,20 +339,6 @@ def varactor(lib, folder):
     label(cell, "m2", "outn", banks["outn"].ring[2] + 1.2, 0)
     label(cell, "m1", "vss", banks["outp"].ring[2] - 0.1, -2.5)
     return cell
-
-
-def pad_bars(cell, placed, net_layer="m2", reach=None):
-    """Join the alternating gate pads of a short-channel device along its top and bottom on first metal, with second metal over them."""
-    bars = []
-    for pads, sign in ((placed.device.top, 1), (placed.device.bottom, -1)):
-        x0, x1 = placed.x + pads[0][0] - pads[0][3] / 2, placed.x + pads[-1][0] + pads[-1][3] / 2
-        edge = placed.y + (pads[0][1] if sign > 0 else pads[0][2])
-        box(cell, "m1", x0, edge, x1, edge + sign * 0.315)
-        cuts(cell, "via1", x0 + 0.1, edge + sign * 0.08, x1 - 0.1, edge + sign * 0.23)
-        left, right = (min(x0, reach), max(x1, reach)) if reach is not None else (x0, x1)
-        box(cell, net_layer, left, edge, right, edge + sign * 0.4)
-        bars.append((left, min(edge, edge + sign * 0.4), right, max(edge, edge + sign * 0.4)))
-    return bars
 
 
 def resistor_ends(cell):
@@ -430,7 +422,7 @@ def tail(lib, folder):
     box(cell, "m2", drain_x - 0.4, -4.6, switch.strip(len(enable.strips) - 1)[0] + 0.3, -1.2)
     cuts(cell, "via2", drain_x - 0.25, -4.3, drain_x + 0.25, -1.5)
     box(cell, "m3", drain_x - 0.4, -4.6, drain_x + 0.4, rows[1].y + 4.6)
-    bars = pad_bars(cell, switch, reach=en_x)
+    bars = pad_bars(cell, switch, en_x)
     box(cell, "m2", en_x - 0.4, bars[1][1], en_x + 0.4, bars[0][3])
 
     # bypass switch above the enable switch: drain on ref, source on gate, gate on fast

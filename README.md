@@ -27,7 +27,7 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one `signoff run signoff/vco.toml` on the design of commit 4f31cc4 (the design has not changed since), which `.ci/run` on a clean clone repeated with the same figures. The model and the flow are not built, so their rows are not measured.
+The figures in this table are from the schematic, from one `signoff run signoff/vco.toml` on the design of commit 4f31cc4, before any leaf was drawn, which `.ci/run` on a clean clone repeated with the same figures. The model and the flow are not built, so their rows are not measured. Four leaves are now drawn, and every bench of the whole VCO simulates their extracted netlists. The start-up and tuning figures measured on those netlists are given under Layout, and the other rows have not been run on them yet.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
@@ -54,9 +54,11 @@ Rows that are not met are listed, with their best figure and the reason, in `sig
 | command | what it does |
 |---|---|
 | `make typical` | runs the whole VCO at tt_027C_1v80 with the search acting, and prints its figures |
-| `make check` | builds the cosimulated logic and the gm/ID tables, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core leaves into `build/gds/` with Magic's device generators and gdstk |
+| `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, and Python 3.11 with NumPy and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
 
 ## Ports
 
@@ -98,6 +100,33 @@ All are schematic figures from the same `signoff run`. Phase noise is not given,
 
 ![Amplitude and DET minus VTH against code at the three corners](doc/staircase.png)
 
+## Layout
+
+`layout/core.py` draws xcp, varactor, tail and strongarm, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The peak detector and the threshold are not drawn yet. Each leaf is one function in `core.py` listed in its `LEAVES` table, and the comparator's row of guarded devices under a channel of tracks is the pattern meant for the detector's followers and the threshold's follower, placed side by side in the same orientation.
+
+| leaf | arrangement | size | area | wiring | own row, extracted |
+|---|---|---|---|---|---|
+| xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance 1.48, 1.76 and 1.29 times the coil's loss (tt, ss, ff) against 2, pending |
+| varactor | one bank of 46 fingers a side, mirrored about the centre, a MIM beyond each bank with its bottom plate crossed over on third metal | 95.5 x 30.5 um | 2914 um2 | 215 fF | small-signal capacitance ratio 1.42 at tt against 1.39, met |
+| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable and bypass switches beside it, filter capacitors and the resistor's four bars to the left, MIMs below | 116.5 x 75.2 um | 8759 um2 | 622 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
+| strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
+
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas, wiring capacitance and the rows' figures are from those runs on the layout of commit 8ad26e2.
+
+![The four drawn leaves: xcp, varactor, tail and strongarm](doc/core_layout.png)
+
+In `signoff/vco.toml` the four leaves have their layout keys, so every bench of the whole VCO simulates their extracted netlists (capacitance only), and their estimated loads are gone from `spice/wires.spice`. The figures below are from `signoff sim signoff/vco.toml startup` and `tuning` on the same layout, with the other leaves still schematic, against the schematic figures of commit 4f31cc4.
+
+| quantity | corner | schematic | extracted leaves |
+|---|---|---|---|
+| start-up to 90% at code 0 | tt_027C_1v80 | 29.6 ns | 30.9 ns |
+| start-up to 90% at code 0 | ss_n40C_1v62 | 56.0 ns | 54.7 ns |
+| differential peak at code 0 | tt_027C_1v80 | 0.430 V | 0.453 V |
+| searched code at VCTRL 0.9 V | ss_n40C_1v62 | 28 | 24 |
+| tuning range, VCTRL 0.2 to 1.6 V | ss_n40C_1v62 | 2.373 to 2.570 GHz | 2.311 to 2.490 GHz |
+
+With the extracted leaves the high end at ss misses the 2.50 GHz of tuning_high by 10 MHz, because the layout adds fixed capacitance on the tank nodes. That row is pending (see the design notes).
+
 ## CPU time of the benches
 
 Each bench was run once at tt_027C_1v80 through `signoff sim` on 8 cores, one ngspice thread a run.
@@ -124,6 +153,7 @@ The eight benches were started together through `signoff sim`, beside two other 
 | `benches/` | ngspice decks and the command benches that run them |
 | `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |
-| `tools/` | gm/ID table generator (`make gmid`) and the plot generator |
+| `layout/` | `core.py`, the gdstk script that places and wires the drawn leaves (`make layout`) |
+| `tools/` | gm/ID table generator (`make gmid`), the plot generator and the layout picture generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
