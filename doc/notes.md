@@ -121,3 +121,7 @@ The cross-coupled pairs were sized for (gmn+gmp)/2 over twice the tank loss at t
 ## Varactor range, small and large signal
 
 The varactor configuration's row is the small-signal ratio of differential capacitance between VCTRL 0.2 and 1.6 V at a 1.0 V common mode, against the tank's 2.50 to 1.80 pF. Extracted it is 1.42 at tt, 1.38 at ss and 1.46 at ff (1.45 at tt on the schematic), and the row holds at tt, where the budget is set. A large-signal version of the bench (1.2 V differential peak at 2.44 GHz, the fundamental of the current over eight cycles, run once per corner outside CI) gave 1.354 at tt, 1.307 at ss and 1.398 at ff extracted, and 1.377 at tt on the schematic, under the 1.39 of the budget. The whole VCO still covers 2.38 to 2.50 GHz, which the tuning rows judge.
+
+## Tuning high end at ss after extraction
+
+With all four leaves extracted, the tuning bench at ss_n40C_1v62 searched code 24 and gave 2.3066 to 2.4848 GHz, against 2.373 to 2.570 GHz at code 28 on the schematic, so tuning_high missed 2.50 GHz. The extraction puts fixed capacitance on the tank nodes that the schematic did not have: about 52 fF from each side's varactor fingers to VCTRL, 44 fF between the tank nodes (41 fF of it from the mims' edges, found by extracting the varactor without them outside the project), 28 fF from each side's mim bottom plate and bank to VSS, and 24 fF between the nodes and 25 to 27 fF to VDD in the pairs. Narrower second-metal buses over the pairs and the banks took xcp from 150 to 136 fF and varactor from 222 to 215 fF of wiring, and the tuning bench then gave 2.3105 to 2.4897 GHz at code 24, still 10 MHz short. A trial with 14.4 um fixed mims instead of 15 um, in a copy of the project, gave 2.3508 to 2.5466 GHz at ss with the search at code 16 (one tuning run). The fixed bank has not been changed, because the whole VCO must be rerun with it, and the row is pending.
