@@ -1,8 +1,8 @@
 * strongarm latch with nmos inputs and a nand sr latch
 .subckt strongarm vdd vss inp inn clk out outb
 
-* clocked tail
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clocked tail, drawn as two 2 um halves, one in each half of the layout
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * input pair, two halves a side for the common centroid
 * 4 um2 of gate a side holds the pair to 2.3 mV sigma, because the kit's nfet_01v8 gives a
