@@ -586,6 +586,44 @@ def gate_hook(cell, placed, finger, channel, net, shift=0.0):
     channel.stub(cell, net, x, bottom + 0.1)
 
 
+def guarded_row(cell, devices, groups, channel, right):
+    """Place groups of guarded devices in one row that ends at x = right, 0.7 um between rings and 2 um
+    between groups, strap each group's rings, and take every terminal to its track or its ring.
+    An entry is (device, left strip, gate, right strip), or (device, strips, gates) for two fingers."""
+    entries = [(kind, entry) for kind, group in groups for entry in group]
+    width = sum(devices[entry[0]].ring[2] - devices[entry[0]].ring[0] + 0.7 for _, entry in entries) + 2.0 * (len(groups) - 1)
+    x = right - width + 0.35
+    placed_row = []
+    for kind, group in groups:
+        for entry in group:
+            device = devices[entry[0]]
+            radius = (device.ring[2] - device.ring[0]) / 2
+            placed_row.append((kind, entry, Placed(cell, device, x + radius, 0)))
+            x += 2 * radius + 0.7
+        x += 2.0
+
+    for kind, entry, placed in placed_row:
+        strips, gates = ((entry[1], entry[3]), (entry[2],)) if len(entry) == 4 else entry[1:]
+        for index, net in enumerate(strips):
+            side = -1 if index == 0 else 1 if index == len(strips) - 1 else 0
+            if net in SUPPLIES:
+                tie(cell, placed, index, side)
+            elif side:
+                hook(cell, placed, index, side, channel, net)
+            else:
+                sx = placed.strip(index)[0]
+                cuts(cell, "via1", sx - 0.075, placed.y - 0.6, sx + 0.075, placed.y + 0.6)
+                channel.stub(cell, net, sx, placed.y)
+        shifts = [0.0] if len(gates) == 1 else [-0.1, 0.1]
+        for finger, (net, shift) in enumerate(zip(gates, shifts)):
+            gate_hook(cell, placed, finger, channel, net, shift)
+
+    for (kind, _, one), (other_kind, _, other) in zip(placed_row, placed_row[1:]):
+        if kind == other_kind:
+            box(cell, "m1", one.ring[2] - 0.23, -0.1, other.ring[0] + 0.23, 0.1)
+    return placed_row
+
+
 def strongarm(lib, folder):
     sizes = {
         "sa_n042": mos("n", 0.42, 0.15, 1), "sa_n084": mos("n", 0.84, 0.15, 1), "sa_n1": mos("n", 1, 0.15, 1),
@@ -612,40 +650,9 @@ def strongarm(lib, folder):
     tallest = max(device.ring[3] for device in devices.values())
     channel = Channel(tallest + 1.2, nets)
 
-    width = sum(devices[key].ring[2] - devices[key].ring[0] + 0.7 for key, *_ in pmos + nmos) + 2.0
-    x = -width + 0.35
-    placed_row = []
-    for kind, group in (("p", pmos), ("n", nmos)):
-        for entry in group:
-            device = devices[entry[0]]
-            radius = (device.ring[2] - device.ring[0]) / 2
-            placed_row.append((kind, entry, Placed(half, device, x + radius, 0)))
-            x += 2 * radius + 0.7
-        x += 2.0
+    placed_row = guarded_row(half, devices, [("p", pmos), ("n", nmos)], channel, 0.0)
 
-    for kind, entry, placed in placed_row:
-        if entry[0] == "sa_input":
-            strips, gates = entry[1], entry[2]
-            hook(half, placed, 0, -1, channel, strips[0])
-            hook(half, placed, 2, +1, channel, strips[2])
-            sx = placed.strip(1)[0]
-            cuts(half, "via1", sx - 0.075, placed.y - 0.6, sx + 0.075, placed.y + 0.6)
-            channel.stub(half, strips[1], sx, placed.y)
-            gate_hook(half, placed, 0, channel, gates[0], -0.1)
-            gate_hook(half, placed, 1, channel, gates[1], +0.1)
-            continue
-        _, left, gate, right = entry
-        for index, net, side in ((0, left, -1), (1, right, +1)):
-            if net in SUPPLIES:
-                tie(half, placed, index, side)
-            else:
-                hook(half, placed, index, side, channel, net)
-        gate_hook(half, placed, 0, channel, gate)
-
-    # rings strapped along each group, the last nmos ring across the centre to its turned copy
-    for (kind, _, one), (other_kind, _, other) in zip(placed_row, placed_row[1:]):
-        if kind == other_kind:
-            box(half, "m1", one.ring[2] - 0.23, -0.1, other.ring[0] + 0.23, 0.1)
+    # last nmos ring across the centre to its turned copy
     box(half, "m1", placed_row[-1][2].ring[2] - 0.23, -0.1, 0, 0.1)
 
     # vdd from the outer ring side to its track

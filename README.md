@@ -102,7 +102,7 @@ All are schematic figures from the same `signoff run`. Phase noise is not given,
 
 ## Layout
 
-`layout/core.py` draws xcp, varactor, tail and strongarm, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The peak detector and the threshold are not drawn yet. Each leaf is one function in `core.py` listed in its `LEAVES` table, and the comparator's row of guarded devices under a channel of tracks is the pattern meant for the detector's followers and the threshold's follower, placed side by side in the same orientation.
+`layout/core.py` draws xcp, varactor, tail and strongarm, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The peak detector and the threshold are not drawn yet. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator is built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net, and the detector's followers and the threshold's follower are meant to go into one such row, side by side in the same orientation.
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
