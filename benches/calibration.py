@@ -9,8 +9,15 @@ import vcodeck
 env = vcodeck.environment()
 bench = Path(__file__).resolve().parent
 
+# mirror currents summed over the devices that the netlist has, since an extracted tail has one per finger
+saves, sums = [], []
+for name, gate, high in (("tail", "gate", "drain"), ("reference", "ref", "ref")):
+    kept, added = vcodeck.current_lines(name, vcodeck.drain_currents(env, "tail", "xvco.xtail", gate, high, "vss"))
+    saves += kept
+    sums += added
+changes = [("* mirror current probes", "\n".join(saves)), ("* mirror currents", "\n".join(sums))]
 search = vcodeck.run("search", vcodeck.assemble(bench / "system.sp", env), env)
-stair = vcodeck.run("staircase", vcodeck.assemble(bench / "staircase.sp", env), env)
+stair = vcodeck.run("staircase", vcodeck.assemble(bench / "staircase.sp", env), env, changes)
 
 found, _ = vcodeck.figures("search", search, env)
 if "code" not in found:

@@ -30,10 +30,10 @@ rcode4 c4 code4 100
 
 .control
 set num_threads=1
-save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain @m.xvco.xtail.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xvco.xtail.xmref.msky130_fd_pr__nfet_01v8[id]
+save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain
+* mirror current probes
 tran 10p 3.3u 0 10p
-let tail = @m.xvco.xtail.xmtail.msky130_fd_pr__nfet_01v8[id]
-let reference = @m.xvco.xtail.xmref.msky130_fd_pr__nfet_01v8[id]
+* mirror currents
 let det = v(xvco.det)
 let vth = v(xvco.vth)
 set wr_singlescale

@@ -61,3 +61,33 @@ def figures(name, process, env):
     for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M):
         found[match.group(1)] = float(match.group(2))
     return found, folder
+
+
+def drain_currents(env, cell, path, gate, high, low):
+    """ngspice vectors of the current through every device of one subcircuit of the netlist with that
+    gate, between high and low, so a drawn device's fingers count as well as the schematic's instance."""
+    text = re.sub(r"\n\+", " ", Path(env["SIGNOFF_NETLIST"]).read_text())
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) > 5:
+            if words[2].lower() == gate and {words[1].lower(), words[3].lower()} == {high, low}:
+                found.append(f"@m.{path}.{head}.m{words[5].lower()}[id]")
+    if not found:
+        raise SystemExit(f"no device of {cell} has its gate on {gate} between {high} and {low}")
+    return found
+
+
+def current_lines(name, vectors):
+    """Control lines that save the devices' currents and sum them into one vector after the run.
+    A finger that the extraction turned round reads with the same sign, because the model swaps its
+    source and drain, so every term is added."""
+    saves = [f"save {vector}" for vector in vectors]
+    return saves, [f"let {name} = 0"] + [f"let {name} = {name} + {vector}" for vector in vectors]
