@@ -125,3 +125,7 @@ The varactor configuration's row is the small-signal ratio of differential capac
 ## Tuning high end at ss after extraction
 
 With all four leaves extracted, the tuning bench at ss_n40C_1v62 searched code 24 and gave 2.3066 to 2.4848 GHz, against 2.373 to 2.570 GHz at code 28 on the schematic, so tuning_high missed 2.50 GHz. The extraction puts fixed capacitance on the tank nodes that the schematic did not have: about 52 fF from each side's varactor fingers to VCTRL, 44 fF between the tank nodes (41 fF of it from the mims' edges, found by extracting the varactor without them outside the project), 28 fF from each side's mim bottom plate and bank to VSS, and 24 fF between the nodes and 25 to 27 fF to VDD in the pairs. Narrower second-metal buses over the pairs and the banks took xcp from 150 to 136 fF and varactor from 222 to 215 fF of wiring, and the tuning bench then gave 2.3105 to 2.4897 GHz at code 24, still 10 MHz short. A trial with 14.4 um fixed mims instead of 15 um, in a copy of the project, gave 2.3508 to 2.5466 GHz at ss with the search at code 16 (one tuning run). The fixed bank has not been changed, because the whole VCO must be rerun with it, and the row is pending.
+
+## Calibration staircase probed a schematic device
+
+The calibration bench's staircase read the tail current as `@m.xvco.xtail.xmtail...[id]`, the schematic's instance. With the tail drawn, its extracted netlist has one device a finger under new names, so the staircase stopped with "no such vector tail" and the calibration row had no value at any corner of `signoff run -j 1 signoff/vco.toml`. The bench now finds, in the netlist that signoff hands it, every device of the tail cell with its gate on the gate net between drain and VSS (and likewise the reference), saves their currents and sums them. A finger that the extraction turned round reads with the same sign, because the model swaps its source and drain (checked once on the extracted tail: the 80 fingers summed to the 0.972 mA of the tail bench's source).
