@@ -127,7 +127,7 @@ In `signoff/vco.toml` the four leaves have their layout keys, so every bench of 
 
 With the extracted leaves the high end at ss misses the 2.50 GHz of tuning_high by 10 MHz, because the layout adds fixed capacitance on the tank nodes. That row is pending (see the design notes).
 
-One `signoff run -j 1 signoff/vco.toml` on the same layout (before the calibration bench was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there.
+One `signoff run -j 1 signoff/vco.toml` on the same layout (before the calibration bench was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there. The mended calibration bench, run alone at tt on the same layout, gave knee 14 and searched code 12 (2 codes against the limit of 1, DET minus VTH 8.0 mV at the knee), so the threshold set from the schematic's staircase no longer lands on the knee.
 
 ## CPU time of the benches
 
