@@ -56,9 +56,11 @@ Rows that are not met are listed, with their best figure and the reason, in `sig
 | command | what it does |
 |---|---|
 | `make typical` | runs the whole VCO at tt_027C_1v80 with the search acting, and prints its figures |
-| `make check` | builds the cosimulated logic and the gm/ID tables, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core leaves into `build/gds/` with Magic's device generators and gdstk |
+| `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, and Python 3.11 with NumPy and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
 
 ## Ports
 
@@ -101,6 +103,35 @@ All are schematic figures from the runs named under Results. The comparator offs
 
 ![Amplitude and DET minus VTH against code at the three corners](doc/staircase.png)
 
+## Layout
+
+`layout/core.py` draws xcp, varactor, tail and strongarm, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The peak detector and the threshold are not drawn yet. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator is built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net, and the detector's followers and the threshold's follower are meant to go into one such row, side by side in the same orientation.
+
+| leaf | arrangement | size | area | wiring | own row, extracted |
+|---|---|---|---|---|---|
+| xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance 1.48, 1.76 and 1.29 times the coil's loss (tt, ss, ff) against 2, pending |
+| varactor | one bank of 46 fingers a side, mirrored about the centre, a MIM beyond each bank with its bottom plate crossed over on third metal | 95.5 x 30.5 um | 2914 um2 | 215 fF | small-signal capacitance ratio 1.42 at tt against 1.39, met |
+| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable and bypass switches beside it, filter capacitors and the resistor's four bars to the left, MIMs below | 116.5 x 75.2 um | 8759 um2 | 622 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
+| strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
+
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas, wiring capacitance and the rows' figures are from those runs on the layout of commit 8ad26e2.
+
+![The four drawn leaves: xcp, varactor, tail and strongarm](doc/core_layout.png)
+
+In `signoff/vco.toml` the four leaves have their layout keys, so every bench of the whole VCO simulates their extracted netlists (capacitance only), and their estimated loads are gone from `spice/wires.spice`. The figures below are from `signoff sim signoff/vco.toml startup` and `tuning` on the same layout, with the other leaves still schematic, against the schematic figures of commit 4f31cc4.
+
+| quantity | corner | schematic | extracted leaves |
+|---|---|---|---|
+| start-up to 90% at code 0 | tt_027C_1v80 | 29.6 ns | 30.9 ns |
+| start-up to 90% at code 0 | ss_n40C_1v62 | 56.0 ns | 54.7 ns |
+| differential peak at code 0 | tt_027C_1v80 | 0.430 V | 0.453 V |
+| searched code at VCTRL 0.9 V | ss_n40C_1v62 | 28 | 24 |
+| tuning range, VCTRL 0.2 to 1.6 V | ss_n40C_1v62 | 2.373 to 2.570 GHz | 2.311 to 2.490 GHz |
+
+With the extracted leaves the high end at ss misses the 2.50 GHz of tuning_high by 10 MHz, because the layout adds fixed capacitance on the tank nodes. That row is pending (see the design notes).
+
+One `signoff run -j 1 signoff/vco.toml` on the same layout (before the calibration bench was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there. The mended calibration bench, run alone at tt on the same layout, gave knee 14 and searched code 12 (2 codes against the limit of 1, DET minus VTH 8.0 mV at the knee), so the threshold set from the schematic's staircase no longer lands on the knee.
+
 ## CPU time of the benches
 
 The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
@@ -127,6 +158,7 @@ The whole `signoff run` of the older design (three corners, the mismatch samples
 | `benches/` | ngspice decks and the command benches that run them |
 | `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress from the ngspice listing) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |
-| `tools/` | gm/ID table generator (`make gmid`) and the plot generator |
+| `layout/` | `core.py`, the gdstk script that places and wires the drawn leaves (`make layout`) |
+| `tools/` | gm/ID table generator (`make gmid`), the plot generator and the layout picture generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
