@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid layout logic test typical signoff check clean
+.PHONY: all cosim gmid layout logic test typical signoff crossings check clean
 
 all: cosim gmid layout
 
@@ -29,6 +29,14 @@ typical: cosim
 
 signoff: cosim layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the four crossings, outside ci, one nominal run of each block's shortest bench
+CROSSINGS := ss_n40C_1v98_high,ff_085C_1v62_low,ss_n40C_1v62_low,ff_085C_1v98_high
+crossings: cosim layout
+	mkdir -p $(BUILD)
+	signoff sim crossings/vco.toml startup tuning calibration stress comparator chain \
+		--corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
+		status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
 check: all test signoff
 

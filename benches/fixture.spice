@@ -1,4 +1,5 @@
 * bench surroundings of the vco: supply, chip bias, divider loads and the start kick
+.param iref_bias=10u
 .subckt fixture vdd vss outp outn iref tail
 
 * supply through its package resistance
@@ -6,7 +7,7 @@ vsupply supply vss {vdd}
 rsupply supply vdd 0.2
 
 * chip bias, 10 uA into iref from a source of 10 Mohm
-ibias vdd iref 10u
+ibias vdd iref {iref_bias}
 rbias vdd iref 10meg
 
 * divider inputs

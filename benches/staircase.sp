@@ -30,7 +30,7 @@ rcode4 c4 code4 100
 
 .control
 set num_threads=1
-save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain
+save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain xvco.xthr.top
 * mirror current probes
 tran 10p 3.3u 0 10p
 * mirror currents
@@ -41,7 +41,8 @@ set wr_vecnames
 option numdgt=12
 let tail_node = v(xvco.tail)
 let tail_drain = v(xvco.xtail.drain)
-wrdata staircase.txt outp outn det vth tail reference tail_node tail_drain
+let replica_top = v(xvco.xthr.top)
+wrdata staircase.txt outp outn det vth tail reference tail_node tail_drain replica_top
 .endc
 
 .end

@@ -79,11 +79,32 @@ The fixture's 1 mV kick came 5 ns after EN, but the tail conducts 8, 12 and 26 n
 
 ## FAST bypass at ss
 
-With the FAST buffer on the clamped rail, the start-up bench at ss read a tail-gate change of 5.1 mV 150 ns after EN, against 3 mV. The bypass device's source sits near 0.72 V at ss, so with its gate at the clamped rail it barely conducted, and the tail gate settled from the enable kick through the 100 kohm filter. The bypass is now an lvt device of the same size, and the change was -0.01 mV (start-up bench, ss_n40C_1v62, schematic). Because the bypass now also settles the tail during the search at ss, the calibration bench at ss moved from knee 14 and searched code 28 to knee 13 and searched code 21. The codes at tt and ff did not change.
+With the FAST buffer on the clamped rail, the start-up bench at ss read a tail-gate change of 5.1 mV 150 ns after EN, against 3 mV. The bypass device's source sits near 0.72 V at ss, so with its gate at the clamped rail it barely conducted, and the tail gate settled from the enable kick through the 100 kohm filter. A search trace at ss with the regular device also showed the tail gate 60 mV behind its reference after the first code step, recovering with a time constant near 100 ns, which set the first bit wrong. The bypass is now an lvt device of the same size, and the change was -0.01 mV (start-up bench, ss_n40C_1v62, schematic). Because the bypass now also settles the tail during the search at ss, the calibration bench at ss moved from knee 14 and searched code 28 to knee 13 and searched code 21. The codes at tt and ff did not change.
 
 ## Threshold tracking over corners
 
 The first threshold set VTH from a DC replica of the tank's common mode (a pfet and an nfet diode at 100 uA) and the supply. In the calibration staircases of the three corners the follower drops of detector and replica agreed within 4 mV, but the replica's common mode sat 93 mV above the tank's at the ff knee and 45 mV below it at ss, and its own mirror had only 60 mV across it at ss. The search came out 5 codes high at ff and 16 at ss. The threshold now divides between VDD and the tank's common mode, sensed through 23 kohm from each tank node, and the tail device went from 400/1 to 800/1 for headroom. The calibration row is met at tt and ff (0 codes) and missed at ss, by 14 codes on that netlist and by 8 codes since the lvt FAST bypass (see FAST bypass at ss), where the knee comes at a lower crest relative to the common mode (0.199 of the way from VDD instead of 0.149), because the low common mode at -40 C and 1.62 V leaves the pair and the tail without headroom. A tail of 1600/1 brought ss only to 11 codes and doubled the gate capacitance that the FAST switch must settle, so it was not kept.
+
+## Threshold on the tail node
+
+The divider between VDD and the tank's common mode followed the crest, which the PMOS pair pins 0.10 to 0.15 V under VDD at the knee, so DET against VTH moved only about 5 mV a code and a 33 mV error at ss cost 14 codes. Staircases at the three corners of the limits and at the four crossings (the staircase deck with the threshold's inner nodes recorded, run through `signoff sim` on the configuration that `make crossings` uses, schematic) gave crest, trough, mean, tail node, DET and VTH for every code. They showed three things. No linear form of crest, tail node and supply lands within one code of the knee at all seven corners without a constant near 1.1 V. A replica gate-source voltage fed from the code rises about 8 mV a code and takes the slope at ss under 12 mV a code. A replica of the pair's NMOS at a fixed inversion level of about 25 uA a square has a positive temperature coefficient, which is the direction that ss needs against tt, because the crest at the knee sits lower against the tail node when cold.
+
+The threshold is now the tail node plus a multiplied gate-source voltage of that replica, shifted down by a follower matched to the detector's. The replica's source sits on the tail node itself, so it needs no sense network, and the multiplier is a ratio of two bars of the same poly. The attempts, each a staircase at the seven corners, are below. The margin is the distance in codes from the fractional crossing of DET against VTH to the nearer edge of the window that keeps the searched code within one of the knee, so 0.5 is the target and 1.5 the most. The crossing corners are ss at 1.98 V with passives high, ff at 1.62 V with passives low, ss at 1.62 V with passives low and ff at 1.98 V with passives high.
+
+| attempt | change | tt | ss | ff | ss 1.98 V | ff 1.62 V | ss low | ff high | slope at tt, ss, ff |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | replica 2/2 lvt at 25 uA, multiplier 1.34, a tenth of VDD added | 1.15 | 0.17 | 1.14 | 1.37 | -1.65 | 1.20 | -0.65 | 21, 18, 17 mV |
+| 2 | supply share removed | 0.39 | 1.28 | 0.28 | 0.91 | -3.64 | 0.29 | 0.21 | 25, 21, 21 mV |
+| 3 | multiplier 1.35 | 0.70 | 0.86 | 0.58 | 1.21 | -3.32 | 0.63 | -0.13 | 24, 20, 20 mV |
+| 4 | lvt FAST bypass, replica 8/2 at 100 uA for matching | 0.52 | -0.48 | -0.62 | -0.62 | 0.01 | -0.60 | -1.94 | 17, 22, 10 mV |
+| 5 | follower at a quarter of the detector's density, source 2400/2 | -0.20 | -0.50 | -1.18 | -0.52 | 0.61 | -0.68 | -3.05 | 29, 27, 22 mV |
+| 6 | multiplier 1.19 | 1.05 | 1.15 | 0.98 | 1.49 | -1.37 | 1.39 | -0.73 | 29, 26, 30 mV |
+
+Attempt 3 met the margin at the three corners of the limits, but its search at ss returned code 16 against a knee of 13, because the FAST bypass of that netlist left the tail gate 60 mV behind its reference after the first code step (see FAST bypass at ss). Attempt 4 enlarged the replica for matching, and its source, which sits only 0.06 to 0.1 V under VDD at ff, fell into triode, so the top of the replica stopped following the tail node and the slope at ff fell to 10 mV a code. Running the threshold's follower at a quarter of the detector's density puts the replica's top about 50 mV lower, and attempt 6 leaves the source 0.13 to 0.24 V at the knee. The two crossings at ff with passives high and at ff with 1.62 V stay outside the window, and no form of crest, tail node, supply and replica voltage found in the study holds them together with the other five.
+
+## First bit read a falling VTH
+
+With the threshold's follower at a quarter of the detector's density, its 10 uA took about 130 ns to bring the 2 pF hold on VTH down from where it sat while disabled, so at the first bit's strobe VTH still read far too high and the first bit was kept at tt and ff (calibration bench, schematic, searched code 16 at ff against a knee of 14). The hold on VTH is now cleared while EN is low, as the detector's is, and VTH rises to its level through the follower within nanoseconds.
 
 ## Mismatch of detector and threshold
 
