@@ -33,6 +33,13 @@ def assemble(deck, env):
             f".include {env['SIGNOFF_HEADER']}",
             f".include {KIT_CELLS}",
             f".include {env['SIGNOFF_NETLIST']}"]
+
+    # the corner's own parameters again after the fixture's defaults, as signoff does for a deck
+    header = Path(env["SIGNOFF_HEADER"]).read_text().splitlines()
+    last = max(index for index, line in enumerate(header) if line.lower().startswith(".include"))
+    overrides = [line for line in header[last + 1:] if line.lower().startswith(".param")]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    body = body[:end] + overrides + body[end:]
     return "\n".join(head + body) + "\n"
 
 

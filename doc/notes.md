@@ -106,6 +106,10 @@ Attempt 3 met the margin at the three corners of the limits, but its search at s
 
 With the threshold's follower at a quarter of the detector's density, its 10 uA took about 130 ns to bring the 2 pF hold on VTH down from where it sat while disabled, so at the first bit's strobe VTH still read far too high and the first bit was kept at tt and ff (calibration bench, schematic, searched code 16 at ff against a knee of 14). The hold on VTH is now cleared while EN is low, as the detector's is, and VTH rises to its level through the follower within nanoseconds.
 
+## Replica source's gate pulled by its drain
+
+With the hold cleared, the search at ff still kept the first bit and ended at code 16 against a knee of 14 (calibration bench, schematic, three corners). At the first strobe VTH stood 53 mV above its staircase value at ff, 51 mV at tt and 39 mV at ss, while later bits settled within 9 mV. The replica's 2400/2 source runs in triode with 0.1 to 0.15 V across it, so about half its 40 pF of gate charge couples to its drain. When the tank starts, the replica's top falls by about 0.1 V and pulls the bias node down by 20 mV, and the 10 uA diode then brings it back with a time constant near 200 ns. The diode now carries 40 uA in 800/2 at the same density, and VTH at each strobe is within 7 mV of the staircase at ff, where the search lands on the knee. A shorter source (1200/1 with a 100/1 diode) gave the same result in one trial, but it would have changed the drawn threshold.
+
 ## Mismatch of detector and threshold
 
 With 2/0.5 lvt followers the spread of VTH against DET was 7.1 mV sigma over 30 samples at tt, against a budget of 1.5 mV (half of the smallest code step near the knee). Followers of 4/1 brought it to 3.9 mV at 19 fF of tank loading at the crest, and dropping the replica's diode stack for the sensed common mode to 3.2 mV. The comparator adds 3.3 mV sigma. The row stays pending.
