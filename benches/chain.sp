@@ -7,8 +7,8 @@ detection chain at the typical knee, decision point in codes
 .include spice/wires.spice
 
 * tank and tail node at codes 13 and 14 of the typical staircase, the knee and the step above it
-.param crest0=1.6805 trough0=0.5266 tail0=0.4192
-.param crest1=1.6860 trough1=0.4952 tail1=0.3952
+.param crest0=1.6819 trough0=0.5236 tail0=0.4151
+.param crest1=1.6873 trough1=0.4924 tail1=0.3914
 .param fosc=2.619g
 
 * supply through its package resistance
