@@ -352,12 +352,10 @@ def tail(lib, folder):
     made = generate({
         "tail_mirror": mos("n", 10, 1, 42),
         "tail_enable": mos("n", 10, 0.15, 20),
-        "tail_fast": mos("n", 4, 0.15, 1),
+        "tail_fast": mos("nlvt", 4, 0.15, 1),
         "tail_filter_cap": mos("n", 20, 4, 1),
         "tail_filter_res": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 27.5}),
-        "tail_mim_en": ("sky130_fd_pr__cap_mim_m3_1", {"w": 38, "l": 38}),
-        "tail_mim_fast": ("sky130_fd_pr__cap_mim_m3_1", {"w": 22, "l": 22}),
-        "tail_mim_tail": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
+        "tail_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
     }, folder)
     for one in made.values():
         lib.add(one)
@@ -480,46 +478,19 @@ def tail(lib, folder):
         start = left if net != "fast" else fast_x - 0.4
         box(cell, "m3", start, y - 0.3, right, y + 0.3)
 
-    # mim row under the mirror, top plates on fourth metal and bottom plates joined on third
-    mims = {}
-    x_right = drain_x
-    for name, net in (("tail_mim_fast", "fast"), ("tail_mim_tail", "tail"), ("tail_mim_en", "en")):
-        mim = Mim(made[name])
-        width = mim.bottom[1][0] - mim.bottom[0][0]
-        height = mim.bottom[1][1] - mim.bottom[0][1]
-        x = x_right - width / 2
-        y = rows[1].ring[1] - 6.0 - height / 2
-        mims[net] = place_mim(cell, mim, x, y)
-        x_right -= width + 2.5
-    order = ["fast", "tail", "en"]
-    for right_net, left_net in zip(order, order[1:]):
-        right_plate, left_plate = mims[right_net][0], mims[left_net][0]
-        y = max(right_plate[1], left_plate[1]) + 2.0
-        box(cell, "m3", left_plate[2] - 0.5, y, right_plate[0] + 0.5, y + 3.0)
-
-    # switch nets down the right edge: tail on third metal, then fourth metal to its plate
-    tail_drop, en_drop, fast_drop = en_x + 2.0, en_x + 3.5, en_x + 5.0
-    lines = {"en": rows[1].ring[1] - 2.0, "tail": rows[1].ring[1] - 3.5, "fast": rows[1].ring[1] - 5.0}
+    # tail mim right of the enable switch, tail reaching its top plate on fourth metal
+    tail_drop = en_x + 2.0
+    mim = Mim(made["tail_mim"])
+    left_margin = -mim.bottom[0][0]
+    bottom_plate, top_plate = place_mim(cell, mim, tail_drop + 1.9 + left_margin, 0)
     cuts(cell, "via2", tail_x - 0.25, 1.5, tail_x + 0.25, 4.3)
     box(cell, "m3", tail_x - 0.4, 1.2, tail_drop + 0.4, 4.6)
-    box(cell, "m2", en_x - 0.4, -0.4, en_drop + 0.4, 0.4)
-    cuts(cell, "via2", en_drop - 0.25, -0.25, en_drop + 0.25, 0.25)
-    box(cell, "m3", fast_drop - 0.4, lines["fast"] - 0.5, fast_drop + 0.4, tracks["fast"] + 0.3)
-    box(cell, "m3", fast_x - 0.4, tracks["fast"] - 0.3, fast_drop + 0.4, tracks["fast"] + 0.3)
-    for net, drop in (("en", en_drop), ("tail", tail_drop), ("fast", fast_drop)):
-        y = lines[net]
-        top = 4.6 if net == "tail" else 0.4
-        if net != "fast":
-            box(cell, "m3", drop - 0.4, y - 0.5, drop + 0.4, top)
-        cuts(cell, "via3", drop - 0.25, y - 0.25, drop + 0.25, y + 0.25)
-        plate = mims[net][1]
-        px = (plate[0] + plate[2]) / 2
-        box(cell, "m4", px - 0.5, y - 0.5, drop + 0.4, y + 0.5)
-        box(cell, "m4", px - 0.5, plate[3] - 1.0, px + 0.5, y + 0.5)
+    cuts(cell, "via3", tail_drop - 0.25, 1.5, tail_drop + 0.25, 4.3)
+    box(cell, "m4", tail_drop - 0.4, 1.2, top_plate[0] + 1.0, 4.6)
 
-    # bottom plates to the mirror's rings
-    vss_x = rows[1].ring[0] + 0.115
-    box(cell, "m3", vss_x - 0.4, mims["en"][0][3] - 1.0, vss_x + 0.4, rows[1].y - 3.2)
+    # bottom plate under the switch to the mirror's right ring
+    vss_x = rows[1].ring[2] - 0.115
+    box(cell, "m3", vss_x - 0.4, rows[1].y - 4.6, bottom_plate[0] + 1.0, rows[1].y - 3.2)
     cuts(cell, "via2", vss_x - 0.1, rows[1].y - 4.3, vss_x + 0.1, rows[1].y - 3.5)
 
     # rings joined on first metal: the two mirror rows, then the filter capacitors
@@ -532,7 +503,7 @@ def tail(lib, folder):
     label(cell, "m1", "vss", rows[1].ring[2] - 0.1, rows[1].y)
     label(cell, "m3", "ref", ref_x, tracks["ref"])
     label(cell, "m3", "gate", gate_x, tracks["gate"])
-    label(cell, "m3", "fast", fast_drop, tracks["fast"])
+    label(cell, "m3", "fast", fast_x, tracks["fast"])
     label(cell, "m2", "tail", tail_x - 1.0, 3.0)
     label(cell, "m2", "en", en_x, 0)
     return cell
