@@ -281,7 +281,7 @@ def place_mim(cell, mim, x, y, turned=False):
 def varactor(lib, folder):
     made = generate({
         "varactor_bank": mos("n", 25, 0.25, 46),
-        "varactor_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 15, "l": 15}),
+        "varactor_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 14.4, "l": 14.4}),
     }, folder)
     for one in made.values():
         lib.add(one)
@@ -313,7 +313,7 @@ def varactor(lib, folder):
     box(cell, "m1", banks["outp"].ring[2] - 0.23, -3.0, banks["outn"].ring[0] + 0.23, -2.0)
 
     # fixed bank, each mim's top plate on its own side's gates and its bottom plate crossed over
-    spread = banks["outn"].ring[2] + 3.0 + 8.5
+    spread = banks["outn"].ring[2] + 3.0 - mim.bottom[0][0]
     plates = {"outp": place_mim(cell, mim, -spread, 0, turned=True), "outn": place_mim(cell, mim, spread, 0)}
     for net, (bottom, top) in plates.items():
         side = -1 if net == "outp" else 1

@@ -9,9 +9,10 @@ xvp2 vctrl outp vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=
 xvn1 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
 xvn2 vctrl outn vctrl vss sky130_fd_pr__nfet_01v8 w=575 l=0.25 nf=23 ad=85.2 as=85.2 pd=594.3 ps=594.3
 
-* fixed bank, 0.9 pF differential, half of the smallest tank
+* fixed bank, 0.85 pF differential, a little under half of the smallest tank
+* sized on the extracted leaves, whose wiring adds fixed capacitance to the tank
 * two plates turned opposite ways so each side sees one bottom plate
-xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcfix2 outn outp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+xcfix2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 
 .ends varactor
