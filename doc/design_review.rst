@@ -25,8 +25,8 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - DR3
      - Tuning at ss with capacitors high. The MIM capacitor moves by about 12%, so a fixed bank near two thirds of the tank leaves no margin at the high end.
      - serious
-     - The fixed MIM bank is 0.9 pF differential, about half of the smallest tank. K_VCO is given in the README.
-     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``): 2.289 to 2.647 GHz at tt, 2.372 to 2.577 GHz at ss, 2.260 to 2.704 GHz at ff. The crossings (ss with cap low, ff with cap high) were not run.
+     - The fixed MIM bank is 0.85 pF differential, a little under half of the smallest tank. K_VCO is given in the README.
+     - Tuning bench, every corner (``f_low_ghz``, ``f_high_ghz``, ``kvco_mhz_per_v``): 2.289 to 2.647 GHz at tt, 2.372 to 2.577 GHz at ss, 2.260 to 2.704 GHz at ff. The crossings (ss with cap low, ff with cap high) were not run. Those figures are from the 0.9 pF bank on the schematic. With 0.85 pF and the four drawn leaves extracted (commit 9d29845), the bench gave 2.255 to 2.618 GHz at tt, 2.343 to 2.569 GHz at ss and 2.236 to 2.651 GHz at ff.
    * - DR4
      - Search and tuning with AC-coupled varactors. Quiet bias resistors give microsecond time constants, so the common-mode step at enable and the tuning steps leave the gates unsettled.
      - serious

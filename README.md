@@ -10,7 +10,7 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
                  xcp: PMOS pair (lvt)
       OUTP -----------+-----------+----------- OUTN
         |     coil 2 nH, 3.07 ohm (model, off the core)     |
-        |     varactor: nfet_01v8 on the tank + 0.9 pF MIM -- VCTRL
+        |     varactor: nfet_01v8 on the tank + 0.85 pF MIM -- VCTRL
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
         |   tail: EN switch in the drain, 1:20 mirror,       |
@@ -110,27 +110,30 @@ All are schematic figures from the runs named under Results. The comparator offs
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
 | xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance 1.48, 1.76 and 1.29 times the coil's loss (tt, ss, ff) against 2, pending |
-| varactor | one bank of 46 fingers a side, mirrored about the centre, a MIM beyond each bank with its bottom plate crossed over on third metal | 95.5 x 30.5 um | 2914 um2 | 215 fF | small-signal capacitance ratio 1.42 at tt against 1.39, met |
-| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable and bypass switches beside it, filter capacitors and the resistor's four bars to the left, MIMs below | 116.5 x 75.2 um | 8759 um2 | 622 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
+| varactor | one bank of 46 fingers a side, mirrored about the centre, a 14.4 um MIM beyond each bank with its bottom plate crossed over on third metal | 94.1 x 30.5 um | 2873 um2 | 211 fF | small-signal capacitance ratio 1.44 at tt against 1.39, met |
+| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, filter capacitors and the resistor's four bars to the left | 130.0 x 34.7 um | 4506 um2 | 423 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas, wiring capacitance and the rows' figures are from those runs on the layout of commit 8ad26e2.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. The varactor and tail rows are from `signoff run signoff/varactor.toml` and `signoff run signoff/tail.toml` on commit 9d29845. The xcp and strongarm rows are from the runs on the layout of commit 8ad26e2, and those two leaves have not changed since.
 
 ![The four drawn leaves: xcp, varactor, tail and strongarm](doc/core_layout.png)
 
-In `signoff/vco.toml` the four leaves have their layout keys, so every bench of the whole VCO simulates their extracted netlists (capacitance only), and their estimated loads are gone from `spice/wires.spice`. The figures below are from `signoff sim signoff/vco.toml startup` and `tuning` on the same layout, with the other leaves still schematic, against the schematic figures of commit 4f31cc4.
+In `signoff/vco.toml` the four leaves have their layout keys, so every bench of the whole VCO simulates their extracted netlists (capacitance only), and their estimated loads are gone from `spice/wires.spice`. The figures below are from `signoff sim signoff/vco.toml tuning --corner CORNER` at each corner, `signoff sim signoff/vco.toml startup -j 2` and `signoff sim signoff/vco.toml comparator`, the last also with `--corner ss_n40C_1v62,ff_085C_1v98`, all on commit 9d29845. The four drawn leaves are extracted and the other leaves are schematic. The schematic column repeats the figures of the Results section (commit da5ce3c), which had 15 um fixed MIMs.
 
-| quantity | corner | schematic | extracted leaves |
-|---|---|---|---|
-| start-up to 90% at code 0 | tt_027C_1v80 | 29.6 ns | 30.9 ns |
-| start-up to 90% at code 0 | ss_n40C_1v62 | 56.0 ns | 54.7 ns |
-| differential peak at code 0 | tt_027C_1v80 | 0.430 V | 0.453 V |
-| searched code at VCTRL 0.9 V | ss_n40C_1v62 | 28 | 24 |
-| tuning range, VCTRL 0.2 to 1.6 V | ss_n40C_1v62 | 2.373 to 2.570 GHz | 2.311 to 2.490 GHz |
+| quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | schematic, tt, ss, ff |
+|---|---|---|---|---|
+| searched code at VCTRL 0.9 V | 12 | 12 | 16 | 14, 21, 14 |
+| tuning range, VCTRL 0.2 to 1.6 V | 2.255 to 2.618 GHz | 2.343 to 2.569 GHz | 2.236 to 2.651 GHz | 2.289 to 2.647, 2.372 to 2.577, 2.260 to 2.704 GHz |
+| mean K_VCO | 259 MHz/V | 161 MHz/V | 296 MHz/V | 256, 146, 317 MHz/V |
+| start-up to 90% at code 0 | 25.8 ns | 42.1 ns | 25.4 ns | 23.3, 30.9, 22.8 ns |
+| differential peak at code 0 | 0.431 V | 0.405 V | 0.279 V | 0.429, 0.407, 0.315 V |
+| tail gate change 150 ns after EN | 0.09 mV | 0.22 mV | -0.02 mV | -0.37, -0.01, -0.07 mV |
+| comparator offset, sigma of 30 samples | 3.79 mV | 3.48 mV | 4.19 mV | 3.27 mV at tt (older bench from VDD) |
+| comparator offset, mean of the same samples | -0.31 mV | -0.44 mV | -0.25 mV | |
 
-With the extracted leaves the high end at ss misses the 2.50 GHz of tuning_high by 10 MHz, because the layout adds fixed capacitance on the tank nodes. That row is pending (see the design notes).
+Both tuning rows are met at every corner with the extracted leaves. The closest ends are at ss, 36.6 MHz under the 2.38 GHz of tuning_low and 69.0 MHz over the 2.50 GHz of tuning_high. The start-up row is met at every corner. The comparator row is judged at tt, where its 3.79 mV is under the 4 mV limit. At ff the same 30 samples give 4.19 mV, which no row judges. The comparator bench now runs the StrongARM from the clamped rail.
 
-One `signoff run -j 1 signoff/vco.toml` on the same layout (before the calibration bench was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there. The mended calibration bench, run alone at tt on the same layout, gave knee 14 and searched code 12 (2 codes against the limit of 1, DET minus VTH 8.0 mV at the knee), so the threshold set from the schematic's staircase no longer lands on the knee.
+One `signoff run -j 1 signoff/vco.toml` on the layout of commit 8ad26e2 (with 15 um fixed MIMs, MIMs on EN and FAST and a regular FAST bypass in the tail, and the calibration bench before it was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there. The mended calibration bench, run alone at tt on that layout, gave knee 14 and searched code 12 (2 codes against the limit of 1, DET minus VTH 8.0 mV at the knee), so the threshold set from the schematic's staircase no longer lands on the knee. No whole `signoff run` and no other bench of the whole VCO has been run on the present layout.
 
 ## CPU time of the benches
 

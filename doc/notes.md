@@ -142,7 +142,15 @@ The first complete tail layout failed DRC in five ways, each fixed in the script
 | capm.11 | mim plates 1.0 um apart, under the 1.34 um from a capm edge to another plate | 2.5 um between the mim plates |
 | met3.3c | 2 um straps between the large bottom plates | 3 um straps |
 
-The 38 by 38 um mim on EN is drawn as one device, above the generator's own 30 um limit, and passes both decks.
+The 38 by 38 um mim on EN was drawn as one device, above the generator's own 30 um limit, and passed both decks. It has since gone with the schematic's (see Tail layout behind its schematic).
+
+## Tail layout behind its schematic
+
+The schematic of the tail lost its 3 pF MIM on EN and 1 pF MIM on FAST, and its FAST bypass became an lvt device, after the tail was drawn. The drawn tail still had all three, so LVS against the present schematic failed (three MIMs in the layout against one, no `nfet_01v8_lvt` in the layout, `signoff run signoff/tail.toml --only lvs` on the old GDS, in a copy of the project). The tail is now drawn without the two MIMs and with an lvt bypass, and the one MIM left, on the tail node, sits right of the enable switch instead of under the mirror. The leaf went from 116.5 x 75.2 um to 130.0 x 34.7 um, from 8759 to 4506 um2, and from 622 to 423 fF of wiring.
+
+## Tail MIM too close to the tail wire
+
+With the tail MIM first placed 1.0 um right of the third-metal tail wire, DRC failed capm.2b_a in KLayout (1.2 um between a bottom plate and other third metal) and capm.11 in Magic (1.34 um from the MIM to unrelated third metal). The bottom plate now starts 1.5 um from the wire.
 
 ## Implant spacing between comparator rings
 
@@ -162,7 +170,7 @@ The varactor configuration's row is the small-signal ratio of differential capac
 
 ## Tuning high end at ss after extraction
 
-With all four leaves extracted, the tuning bench at ss_n40C_1v62 searched code 24 and gave 2.3066 to 2.4848 GHz, against 2.373 to 2.570 GHz at code 28 on the schematic, so tuning_high missed 2.50 GHz. The extraction puts fixed capacitance on the tank nodes that the schematic did not have: about 52 fF from each side's varactor fingers to VCTRL, 44 fF between the tank nodes (41 fF of it from the mims' edges, found by extracting the varactor without them outside the project), 28 fF from each side's mim bottom plate and bank to VSS, and 24 fF between the nodes and 25 to 27 fF to VDD in the pairs. Narrower second-metal buses over the pairs and the banks took xcp from 150 to 136 fF and varactor from 222 to 215 fF of wiring, and the tuning bench then gave 2.3105 to 2.4897 GHz at code 24, still 10 MHz short. A trial with 14.4 um fixed mims instead of 15 um, in a copy of the project, gave 2.3508 to 2.5466 GHz at ss with the search at code 16 (one tuning run). The fixed bank has not been changed, because the whole VCO must be rerun with it, and the row is pending.
+With all four leaves extracted, the tuning bench at ss_n40C_1v62 searched code 24 and gave 2.3066 to 2.4848 GHz, against 2.373 to 2.570 GHz at code 28 on the schematic, so tuning_high missed 2.50 GHz. The extraction puts fixed capacitance on the tank nodes that the schematic did not have: about 52 fF from each side's varactor fingers to VCTRL, 44 fF between the tank nodes (41 fF of it from the mims' edges, found by extracting the varactor without them outside the project), 28 fF from each side's mim bottom plate and bank to VSS, and 24 fF between the nodes and 25 to 27 fF to VDD in the pairs. Narrower second-metal buses over the pairs and the banks took xcp from 150 to 136 fF and varactor from 222 to 215 fF of wiring, and the tuning bench then gave 2.3105 to 2.4897 GHz at code 24, still 10 MHz short. A trial with 14.4 um fixed mims instead of 15 um, in a copy of the project, gave 2.3508 to 2.5466 GHz at ss with the search at code 16 (one tuning run). The fixed mims are now 14.4 um in the schematic and the layout, 0.85 pF differential at typical. With the redrawn tail, `signoff sim signoff/vco.toml tuning` on the extracted leaves gave 2.3434 to 2.5690 GHz at ss (code 12), 2.2548 to 2.6179 GHz at tt (code 12) and 2.2362 to 2.6509 GHz at ff (code 16), so both tuning rows are met with at least 36.6 MHz to spare at every corner.
 
 ## Calibration staircase probed a schematic device
 
