@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
+The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. Rows R1 to R7 come from a review of the first whole design, made from its runs at the corners and the crossings and from hand calculation, and C1 and S2 are superseded by them. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,44 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Threshold over corners. The first threshold took its common mode from a DC replica of the tail stack (a diode pair at 100 uA). In the staircases that replica sat 93 mV above the tank's common mode at the ff knee and 45 mV below it at ss, and the searched code was 5 codes high at ff and 16 at ss. Its own mirror had only 60 mV across it at ss.
      - serious
      - The threshold now senses the tank's common mode through 23 kohm from each tank node (46 kohm across a tank of about 300 ohm, under 1% of its Q) onto 1 pF, and divides between VDD and that node, all in one poly, so the ratio holds over corners. VTH then falls as the common mode falls with rising current, which raises the slope of DET minus VTH near the knee from 3.5 to about 5 mV a code. Met at tt and ff. At ss the knee comes at a crest 0.199 of the way from VDD to the common mode instead of 0.149, and no passive divider of VDD, common mode and tail node fits all three corners, so ss stays open.
-     - Calibration bench, every corner: 0 codes at tt, 8 at ss (knee 13, searched 21), 0 at ff.
+     - Calibration bench, every corner: 0 codes at tt, 8 at ss (knee 13, searched 21), 0 at ff. Superseded by the threshold on the tail node (R1), which has no sense network on the tank.
    * - S2
      - Mismatch of the detector followers and the threshold replica is neither budgeted nor simulated. DET moves only a few millivolts per code at the knee, so a few millivolts of follower mismatch move the searched code.
      - serious
      - The combined offset is budgeted at half the smallest code step near the knee (1.5 mV sigma), and a 30-sample fixed-seed run measures it. It was 7.1 mV sigma with 1 um2 followers and is 3.2 mV with 4 um2 followers and the common-mode threshold of C1, so the row is pending. The comparator adds 3.3 mV sigma.
-     - Tracking bench (30 samples, tt) and comparator bench (30 samples, tt).
+     - Tracking bench (30 samples, tt) and comparator bench (30 samples, tt). Superseded by the detection-chain row in codes (R7), which replaced the tracking bench.
+   * - R1
+     - Calibration at ss, -40 C, 1.62 V. DET follows the crest, which the PMOS pair pins 0.10 to 0.15 V under VDD at the knee, so DET against VTH moved about 5 mV a code and a 33 mV threshold error cost 14 codes.
+     - fatal
+     - The threshold is built on the tail node, which falls about 24 mV a code at the knee. VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2 at 120 uA, source on the tail node), taken down by a follower matched to the detector's. The ratio is two bars of the same poly. The replica's source is biased from IREF at 40 uA, so its gate recovers within one bit after the drain steps that couple onto it (design notes, Replica source's gate pulled by its drain).
+     - Staircase (inside the calibration bench), every corner, printing crest, trough, mean, tail node, DET and VTH at every code; calibration bench, every corner. On the schematic (``signoff sim signoff/vco.toml calibration --schematic`` on commit 5c29964's circuit) the knee and searched code were 13 and 13 at tt, 12 and 12 at ss, 14 and 14 at ff, with DET against VTH moving 27.5, 23.5 and 27.5 mV a code at the knee and 1.08, 1.47 and 1.10 codes of margin. EXTRACTED_R1
+   * - R2
+     - Calibration at the four crossings, where the knee moves from 10 to 18 and the first threshold missed by up to 5 codes.
+     - serious
+     - The threshold's structure and multiplier were chosen from staircases at all seven corners (seven attempts in the design notes, Threshold on the tail node). Two crossings at ff still miss and are listed as pending.
+     - ``make crossings`` (start-up, tuning, calibration, stress, comparator and detection-chain benches at the four crossings, outside CI) with the table in the corner record. CROSSING_R2
+   * - R3
+     - Oxide at ff, 1.9818 V in the EN buffer's first stage, and the stress bench never judged the search itself.
+     - serious
+     - The stress bench judges a whole search as well as both code-31 runs, and the design was closed against it (DR8): clamped logic rail, two-pole input filters, gate drive through 32 kohm and the tank held under the supply while disabled.
+     - Stress bench, every corner (see DR8), over ngspice's own listing of the expanded devices.
+   * - R4
+     - Start-up: the kick came 5 ns after EN, before the tail conducted at any corner.
+     - minor
+     - The fixture's kick is set off by the tail device's drain, so it comes 9 to 20 ns after EN, once the tail conducts, and t90 still counts from EN (DR1).
+     - Start-up bench, every corner (see DR1).
+   * - R5
+     - The fitted criterion needed a constant near 1.1 V held to about 2 mV, which no passive network, gate-source voltage or IREF through poly holds over temperature and the resistor corners.
+     - fatal
+     - The criterion has no free constant. The replica is the pair's own device type, its source is the tail node itself and its multiplier is a poly ratio, so the threshold's constant is a gate-source voltage of the same kind as the one that sets the pair's edge of triode. The replica runs at a fixed density from IREF rather than from the code, because a replica fed from the code rose about 8 mV a code and took the slope at ss under 12 mV a code in the staircase study. IREF therefore enters as a logarithm through the replica's gate-source voltage.
+     - Seven-corner staircases (design notes, attempts 1 to 7). System and calibration benches at tt with IREF at 9 and 11 uA (outside CI, schematic): searched codes 13 and 12 against a knee of 13, with 1.08 and 0.37 codes of margin.
+   * - R6
+     - A follower biased at DC does not copy the detector, which conducts only near each crest, so a threshold fitted on the crest errs with temperature by 0.45 to 0.9 code.
+     - serious
+     - VTH is compared against DET in every staircase and the multiplier was chosen on DET minus VTH, not on the crest. The threshold's follower is four of the detector's 4/1 lvt followers in parallel at 10 uA, a quarter of the detector's density at its crest current, which keeps the rectification term alike and leaves the replica's source about 50 mV more headroom.
+     - Calibration bench, every corner, printing ``det_minus_vth_mv`` at the knee and the crossing (R1).
+   * - R7
+     - Slope and mismatch. With the followers' bulk at VSS each passes about 0.84 of its input, and the comparator alone takes most of a 0.3-code budget at 11 mV a code.
+     - serious
+     - The slope comes from the tail node, 23 to 28 mV a code at the knee at the three corners of the limits, so the followers were kept on the substrate with no isolated p-well. The threshold's follower is four times the detector's and its replica has 16 um2 of gate. The mismatch row is now the whole detection chain in codes.
+     - Detection-chain bench, 30 fixed-seed samples at tt (detector, threshold, comparator on the clamped rail), each sample's offset over its own step: CHAIN_R7

@@ -99,8 +99,11 @@ The threshold is now the tail node plus a multiplied gate-source voltage of that
 | 4 | lvt FAST bypass, replica 8/2 at 100 uA for matching | 0.52 | -0.48 | -0.62 | -0.62 | 0.01 | -0.60 | -1.94 | 17, 22, 10 mV |
 | 5 | follower at a quarter of the detector's density, source 2400/2 | -0.20 | -0.50 | -1.18 | -0.52 | 0.61 | -0.68 | -3.05 | 29, 27, 22 mV |
 | 6 | multiplier 1.19 | 1.05 | 1.15 | 0.98 | 1.49 | -1.37 | 1.39 | -0.73 | 29, 26, 30 mV |
+| 7 | replica source's bias at 40 uA, multiplier 1.20 | 1.08 | 1.47 | 1.10 | | | | | 28, 24, 28 mV |
+| 8 | xcp, varactor, tail and comparator extracted, multiplier 1.20 | 0.11 | 1.13 | 1.49 | | | | | 29, 29, 29 mV |
+| 9 | same, multiplier 1.23 | 0.95 | 1.05 | 0.64 | | | | | 29, 29, 28 mV |
 
-Attempt 3 met the margin at the three corners of the limits, but its search at ss returned code 16 against a knee of 13, because the FAST bypass of that netlist left the tail gate 60 mV behind its reference after the first code step (see FAST bypass at ss). Attempt 4 enlarged the replica for matching, and its source, which sits only 0.06 to 0.1 V under VDD at ff, fell into triode, so the top of the replica stopped following the tail node and the slope at ff fell to 10 mV a code. Running the threshold's follower at a quarter of the detector's density puts the replica's top about 50 mV lower, and attempt 6 leaves the source 0.13 to 0.24 V at the knee. The two crossings at ff with passives high and at ff with 1.62 V stay outside the window, and no form of crest, tail node, supply and replica voltage found in the study holds them together with the other five.
+Attempts 7 to 9 come from the calibration bench at the three corners of the limits only (`signoff sim signoff/vco.toml calibration`, schematic for attempt 7 and four extracted leaves for 8 and 9), and the crossings of the final multiplier are in Corners and crossings. Extraction moved the crossing down by one code at tt and by 0.4 code at ff, so the multiplier was raised to 1.23 (attempt 9) and then set to 1.22, between the two, to bring tt and ff to about 0.7 code of margin each. Corners and crossings holds the figures of 1.22 with every leaf extracted. Attempt 3 met the margin at the three corners of the limits, but its search at ss returned code 16 against a knee of 13, because the FAST bypass of that netlist left the tail gate 60 mV behind its reference after the first code step (see FAST bypass at ss). Attempt 4 enlarged the replica for matching, and its source, which sits only 0.06 to 0.1 V under VDD at ff, fell into triode, so the top of the replica stopped following the tail node and the slope at ff fell to 10 mV a code. Running the threshold's follower at a quarter of the detector's density puts the replica's top about 50 mV lower, and attempt 6 leaves the source 0.13 to 0.24 V at the knee. The two crossings at ff with passives high and at ff with 1.62 V stay outside the window, and no form of crest, tail node, supply and replica voltage found in the study holds them together with the other five.
 
 ## First bit read a falling VTH
 
