@@ -8,8 +8,6 @@ cwoutn outn vss 60f
 * tail node between the pair and the tail cell, at the top
 ctail tail vss 25f
 
-cdet det vss 10f
-cvth vth vss 10f
 cref ref vss 15f
 
 .ends wires
