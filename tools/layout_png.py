@@ -7,7 +7,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["xcp", "varactor", "tail", "strongarm"]
+# a group shares one origin: the detector and the threshold are drawn to meet at x = 0
+LEAVES = [["xcp"], ["varactor"], ["tail"], ["strongarm"], ["peak_det", "threshold"]]
 
 # drawing layers only, so the picture shows wells, diffusion, poly and the metals
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)]
@@ -20,19 +21,23 @@ def main():
     parser.add_argument("--width", type=int, default=1200)
     options = parser.parse_args()
 
-    # the leaves side by side under one top cell, 10 um apart
+    # the groups side by side under one top cell, 10 um apart
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("core")
     x = 0.0
-    for name in LEAVES:
-        leaf = db.Layout()
-        leaf.read(str(Path(options.gds) / f"{name}.gds"))
-        source = leaf.top_cell()
-        target = core.create_cell(name)
-        target.copy_tree(source)
-        box = target.dbbox()
-        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    for group in LEAVES:
+        targets = []
+        box = db.DBox()
+        for name in group:
+            leaf = db.Layout()
+            leaf.read(str(Path(options.gds) / f"{name}.gds"))
+            target = core.create_cell(name)
+            target.copy_tree(leaf.top_cell())
+            targets.append(target)
+            box += target.dbbox()
+        for target in targets:
+            top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         x += box.width() + 10.0
     combined = ROOT / "build/core_layout.gds"
     combined.parent.mkdir(parents=True, exist_ok=True)
