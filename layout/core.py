@@ -779,6 +779,8 @@ REFERENCE_LENGTH = 161
 
 
 def threshold(lib, folder):
+    # bars 0.7 um wide as in the schematic: Magic extracts the generic res_high_po from them,
+    # where 0.69 um would give the 0p69 model, whose head and sheet resistance set another ratio
     made = generate({
         "threshold_follower": FOLLOWER,
         "threshold_switch": SWITCH,
