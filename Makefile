@@ -15,8 +15,16 @@ $(BUILD)/cosim/cal_sar_cosim.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 gmid:
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
 
+# magic's extraction with parallel fingers merged, for the whole-vco benches; the varactor stays
+# finger by finger, because merged it lost about 2% of its large-signal charge and 28% of the amplitude at code 0
+MERGED := xcp tail strongarm peak_det threshold
+
 layout:
 	$(PYTHON) layout/core.py --out $(BUILD)/gds --work $(BUILD)/magic
+	set -e; for cell in $(MERGED); do \
+		signoff extract signoff/$$cell.toml $$cell; \
+		$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice; \
+	done
 
 logic:
 	bash benches/logic.sh

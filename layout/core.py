@@ -42,8 +42,9 @@ def cuts(cell, kind, x0, y0, x1, y1):
     pitch = size + space
     columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    # the first cut on the grid, so that every later one keeps the exact pitch
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = snap(left + column * pitch), snap(bottom + row * pitch)
@@ -745,7 +746,7 @@ def quarter_turned(cell, resistor, x, y):
 
 
 # multiplier bars of the threshold: the lengths of xrmul and xrref in its schematic, retuned together with them
-MULTIPLIER_LENGTH = 30.1
+MULTIPLIER_LENGTH = 35.5
 REFERENCE_LENGTH = 161
 
 
