@@ -167,3 +167,15 @@ With all four leaves extracted, the tuning bench at ss_n40C_1v62 searched code 2
 ## Calibration staircase probed a schematic device
 
 The calibration bench's staircase read the tail current as `@m.xvco.xtail.xmtail...[id]`, the schematic's instance. With the tail drawn, its extracted netlist has one device a finger under new names, so the staircase stopped with "no such vector tail" and the calibration row had no value at any corner of `signoff run -j 1 signoff/vco.toml`. The bench now finds, in the netlist that signoff hands it, every device of the tail cell with its gate on the gate net between drain and VSS (and likewise the reference), saves their currents and sums them. A finger that the extraction turned round reads with the same sign, because the model swaps its source and drain (checked once on the extracted tail: the 80 fingers summed to the 0.972 mA of the tail bench's source).
+
+## Detector ring via beside its source strap
+
+The first detector layout put the first-metal via column on the clear switch's ring, which takes the hold's bottom plate to VSS, between -0.8 and -0.3 um. Its metal came 0.1 um under the strap that ties the switch's source to the same ring, and KLayout (m1.2) and Magic (met1.2) flagged the notch. The via column now sits between -1.0 and -0.5 um.
+
+## Calibration on a tail that no longer matched its schematic
+
+The first calibration run with the detector and the threshold extracted stopped with "no device of tail has its gate on gate between drain and vss". The drawn tail still had the MIMs on EN and FAST and a regular FAST bypass, which the schematic no longer has, so its extraction failed LVS and kept Magic's own net names, and the bench found no device on the gate net. The calibration figures in the README were made with the tail as drawn in commit d0b37ca, which matches the present schematic.
+
+## Calibration past its time limit
+
+With the threshold extracted, the calibration bench at tt did not finish within its 30 minutes: the search took 19 minutes, and the staircase was still running. The extracted threshold has one device for each of the 240 fingers of its 2400/2 source, about half of the 546 devices of the core, and every time step costs about twice as much. Outside the project, the first 200 ns of the same search deck took 107 s with the extracted threshold, 56 s with its schematic, and 61 s with the source as 24 fingers of 100 um (the same time steps in all three). The source stays in fingers of 10 um, and the calibration bench is allowed 90 minutes. The run then took 50 minutes of wall time and 69 minutes of CPU time. The other whole-VCO benches were not timed on this core.
