@@ -105,7 +105,9 @@ All are schematic figures from the runs named under Results. The comparator offs
 
 ## Layout
 
-`layout/core.py` draws xcp, varactor, tail and strongarm, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The peak detector and the threshold are not drawn yet. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator is built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net, and the detector's followers and the threshold's follower are meant to go into one such row, side by side in the same orientation.
+`layout/core.py` draws xcp, varactor, tail, strongarm, peak_det and threshold, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator, the detector and the threshold are built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
+
+The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (30.1 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio.
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
@@ -113,10 +115,13 @@ All are schematic figures from the runs named under Results. The comparator offs
 | varactor | one bank of 46 fingers a side, mirrored about the centre, a MIM beyond each bank with its bottom plate crossed over on third metal | 95.5 x 30.5 um | 2914 um2 | 215 fF | small-signal capacitance ratio 1.42 at tt against 1.39, met |
 | tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable and bypass switches beside it, filter capacitors and the resistor's four bars to the left, MIMs below | 116.5 x 75.2 um | 8759 um2 | 622 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
+| peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
+| threshold | four followers from the shared edge, then the clear switch and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2059 fF | VTH with the tail node at 0.4 V, 0.919, 0.842 and 0.970 V (tt, ss, ff) against 0.82 to 1.02 V, met |
 
 Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas, wiring capacitance and the rows' figures are from those runs on the layout of commit 8ad26e2.
+For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted), and their figures are from those runs on the layout of commit cd4beb9. The rows' figures on the schematic agree within 0.1 mV.
 
-![The four drawn leaves: xcp, varactor, tail and strongarm](doc/core_layout.png)
+![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 
 In `signoff/vco.toml` the four leaves have their layout keys, so every bench of the whole VCO simulates their extracted netlists (capacitance only), and their estimated loads are gone from `spice/wires.spice`. The figures below are from `signoff sim signoff/vco.toml startup` and `tuning` on the same layout, with the other leaves still schematic, against the schematic figures of commit 4f31cc4.
 
@@ -132,6 +137,18 @@ With the extracted leaves the high end at ss misses the 2.50 GHz of tuning_high 
 
 One `signoff run -j 1 signoff/vco.toml` on the same layout (before the calibration bench was mended) gave, with the extracted leaves: amplitude after the search 1.163 V at tt (code 12), 1.359 V at ss (code 24) and 1.148 V at ff (code 14), supply current 3.00 mA at tt, start-up 30.9, 54.7 and 30.9 ns, tuning 2.206 to 2.609 GHz at ff, comparator offset 3.09 mV sigma over 30 samples at tt, oxide stress 1.9818 V at ff, tracking offset 3.21 mV sigma, and both planted faults caught. Its tuning run at tt was ended by a signal from outside the run, and its calibration rows had no value because of the bench's device probe (see the design notes), so neither was measured there. The mended calibration bench, run alone at tt on the same layout, gave knee 14 and searched code 12 (2 codes against the limit of 1, DET minus VTH 8.0 mV at the knee), so the threshold set from the schematic's staircase no longer lands on the knee.
 
+The detector and the threshold now have their layout keys as well, and their hold estimates (`cdet`, `cvth`) are gone from `spice/wires.spice`. One `signoff sim signoff/vco.toml calibration --corner tt_027C_1v80` on commit c93ac86, with all six leaves extracted and the tail as drawn in commit d0b37ca (the drawing that matches the present tail schematic), gave the figures below. No other bench or corner was run on this core.
+
+| quantity | tt_027C_1v80, six leaves extracted |
+|---|---|
+| knee code | 13 |
+| searched code | 12 |
+| code error | 1 (limit 1) |
+| DET minus VTH at the knee code | 13.8 mV |
+| slope of DET minus VTH | 30.1 mV a code |
+| crossing of DET and VTH | code 12.55, 0.55 code from the nearer edge of the window that keeps the search within one code of the knee |
+| differential peak and supply current after the search | 1.137 V, 3.09 mA |
+
 ## CPU time of the benches
 
 The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
@@ -146,6 +163,8 @@ The system, start-up, tuning, calibration and stress rows are from the runs on c
 | comparator | 30 mismatch samples | 212 s | 582 s |
 | tracking | 30 mismatch samples | 200 s | 501 s |
 | logic | Icarus, both testbenches | 2.2 s | 1.3 s |
+
+With the six leaves extracted, the calibration bench at tt took 50 minutes of wall time and 69 minutes of CPU time (commit c93ac86, beside about twenty ngspice runs of other work in its last half hour), because the threshold's 2400/2 source is extracted as 240 devices. The bench is allowed 90 minutes.
 
 The whole `signoff run` of the older design (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time. It was not repeated on the present design.
 
