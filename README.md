@@ -107,7 +107,7 @@ All are schematic figures from the runs named under Results. The comparator offs
 
 `layout/core.py` draws xcp, varactor, tail, strongarm, peak_det and threshold, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator, the detector and the threshold are built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
 
-The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (30.1 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio.
+The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (30.1 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted), and their figures are from those runs on the layout of commit cd4beb9. The rows' figures on the schematic agree within 0.1 mV.
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
@@ -119,7 +119,6 @@ The detector's and the threshold's followers must match, so the two cells are dr
 | threshold | four followers from the shared edge, then the clear switch and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2059 fF | VTH with the tail node at 0.4 V, 0.919, 0.842 and 0.970 V (tt, ss, ff) against 0.82 to 1.02 V, met |
 
 Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all four, and `signoff run` gives SIGNOFF PASS for varactor, tail and strongarm and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas, wiring capacitance and the rows' figures are from those runs on the layout of commit 8ad26e2.
-For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted), and their figures are from those runs on the layout of commit cd4beb9. The rows' figures on the schematic agree within 0.1 mV.
 
 ![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 
