@@ -189,8 +189,10 @@ The first detector layout put the first-metal via column on the clear switch's r
 
 ## Calibration on a tail that no longer matched its schematic
 
-The first calibration run with the detector and the threshold extracted stopped with "no device of tail has its gate on gate between drain and vss". The drawn tail still had the MIMs on EN and FAST and a regular FAST bypass, which the schematic no longer has, so its extraction failed LVS and kept Magic's own net names, and the bench found no device on the gate net. The calibration figures in the README were made with the tail as drawn in commit d0b37ca, which matches the present schematic.
+The first calibration run with the detector and the threshold extracted stopped with "no device of tail has its gate on gate between drain and vss". The drawn tail still had the MIMs on EN and FAST and a regular FAST bypass, which the schematic no longer has, so its extraction failed LVS and kept Magic's own net names, and the bench found no device on the gate net. The tail has since been drawn again to match its schematic.
 
 ## Calibration past its time limit
 
-With the threshold extracted, the calibration bench at tt did not finish within its 30 minutes: the search took 19 minutes, and the staircase was still running. The extracted threshold has one device for each of the 240 fingers of its 2400/2 source, about half of the 546 devices of the core, and every time step costs about twice as much. Outside the project, the first 200 ns of the same search deck took 107 s with the extracted threshold, 56 s with its schematic, and 61 s with the source as 24 fingers of 100 um (the same time steps in all three). The source stays in fingers of 10 um, and the calibration bench is allowed 90 minutes. The run then took 50 minutes of wall time and 69 minutes of CPU time. The other whole-VCO benches were not timed on this core.
+With the threshold extracted, the calibration bench at tt did not finish within its 30 minutes: the search took 19 minutes, and the staircase was still running. Magic's extraction gives one device for each finger, 546 in the core, of which 240 are the threshold's 2400/2 source, and every time step cost about three times as much as on the schematic. The whole-VCO benches now simulate Magic's extraction with the parallel fingers of each leaf merged into one device (`tools/merge_fingers.py`, run by `make layout`), with every wiring capacitor kept, and `signoff/vco.toml` names those netlists as the leaves' extracted views. The start-up bench at tt took 10 minutes finger by finger and 1 minute merged.
+
+The varactor stays finger by finger. Merged, its start-up amplitude at code 0 fell from 0.435 V to 0.309 V at tt, while merging the other five leaves moved it to 0.433 V (start-up bench, tt, one run each). The merged varactor has the same small-signal capacitance at 1.5 V on the gate and 0.9 V on VCTRL (1.984 pF a side in both), but under a 0.6 V sine at 2.6 GHz it moved 2.1% less charge in a test outside the project, and the tank at code 0 is close enough to its start-up limit that this shows in the amplitude. The cause inside the model was not found.
