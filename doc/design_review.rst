@@ -81,17 +81,17 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Calibration at ss, -40 C, 1.62 V. DET follows the crest, which the PMOS pair pins 0.10 to 0.15 V under VDD at the knee, so DET against VTH moved about 5 mV a code and a 33 mV threshold error cost 14 codes.
      - fatal
      - The threshold is built on the tail node, which falls about 24 mV a code at the knee. VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2 at 120 uA, source on the tail node), taken down by a follower matched to the detector's. The ratio is two bars of the same poly. The replica's source is biased from IREF at 40 uA, so its gate recovers within one bit after the drain steps that couple onto it (design notes, Replica source's gate pulled by its drain).
-     - Staircase (inside the calibration bench), every corner, printing crest, trough, mean, tail node, DET and VTH at every code; calibration bench, every corner. On the schematic (``signoff sim signoff/vco.toml calibration --schematic`` on commit 5c29964's circuit) the knee and searched code were 13 and 13 at tt, 12 and 12 at ss, 14 and 14 at ff, with DET against VTH moving 27.5, 23.5 and 27.5 mV a code at the knee and 1.08, 1.47 and 1.10 codes of margin. EXTRACTED_R1
+     - Staircase (inside the calibration bench), every corner, printing crest, trough, mean, tail node, DET and VTH at every code; calibration bench, every corner. On the schematic (``signoff sim signoff/vco.toml calibration --schematic`` on commit 5c29964's circuit) the knee and searched code were 13 and 13 at tt, 12 and 12 at ss, 14 and 14 at ff, with DET against VTH moving 27.5, 23.5 and 27.5 mV a code at the knee and 1.08, 1.47 and 1.10 codes of margin. With the four leaves xcp, varactor, tail and comparator extracted and a multiplier of 1.23, the same bench gave knee and searched code 13 and 13 at tt, 11 and 12 at ss, 14 and 15 at ff, with 0.95, 1.05 and 0.64 codes of margin (attempt 9). With the multiplier at 1.22 and all six leaves extracted, ``signoff run signoff/vco.toml`` on commit 289c3a0 gave knee 14 and searched code 15 at ff (0.90 code of margin), and its tt and ss runs passed the bench's 30 minutes on a loaded machine.
    * - R2
      - Calibration at the four crossings, where the knee moves from 10 to 18 and the first threshold missed by up to 5 codes.
      - serious
      - The threshold's structure and multiplier were chosen from staircases at all seven corners (seven attempts in the design notes, Threshold on the tail node). Two crossings at ff still miss and are listed as pending.
-     - ``make crossings`` (start-up, tuning, calibration, stress, comparator and detection-chain benches at the four crossings, outside CI) with the table in the corner record. CROSSING_R2
+     - ``make crossings`` (start-up, tuning, calibration, stress, comparator and detection-chain benches at the four crossings, outside CI) with the table in the corner record. The calibration bench passed its 30 minutes at every crossing in that run. The staircase study of the earlier threshold (schematic) gave margins of 1.49, -1.37, 1.39 and -0.73 codes at the four crossings, and the two crossings at ff are pending.
    * - R3
      - Oxide at ff, 1.9818 V in the EN buffer's first stage, and the stress bench never judged the search itself.
      - serious
      - The stress bench judges a whole search as well as both code-31 runs, and the design was closed against it (DR8): clamped logic rail, two-pole input filters, gate drive through 32 kohm and the tank held under the supply while disabled.
-     - Stress bench, every corner (see DR8), over ngspice's own listing of the expanded devices.
+     - Stress bench, every corner (see DR8), over ngspice's own listing of the expanded devices. On the extracted core the row is missed at ff (1.9928 V on a dummy finger of the nmos pair whose gate sits on the tail node) and is pending.
    * - R4
      - Start-up: the kick came 5 ns after EN, before the tail conducted at any corner.
      - minor
@@ -111,4 +111,4 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Slope and mismatch. With the followers' bulk at VSS each passes about 0.84 of its input, and the comparator alone takes most of a 0.3-code budget at 11 mV a code.
      - serious
      - The slope comes from the tail node, 23 to 28 mV a code at the knee at the three corners of the limits, so the followers were kept on the substrate with no isolated p-well. The threshold's follower is four times the detector's and its replica has 16 um2 of gate. The mismatch row is now the whole detection chain in codes.
-     - Detection-chain bench, 30 fixed-seed samples at tt (detector, threshold, comparator on the clamped rail), each sample's offset over its own step: CHAIN_R7
+     - Detection-chain bench, 30 fixed-seed samples at tt (detector, threshold, comparator on the clamped rail), each sample's offset over its own step: 0.248 code sigma against 0.3 in ``signoff run signoff/vco.toml`` on commit 289c3a0, with detector, threshold and comparator extracted.

@@ -196,3 +196,7 @@ The first calibration run with the detector and the threshold extracted stopped 
 With the threshold extracted, the calibration bench at tt did not finish within its 30 minutes: the search took 19 minutes, and the staircase was still running. Magic's extraction gives one device for each finger, 546 in the core, of which 240 are the threshold's 2400/2 source, and every time step cost about three times as much as on the schematic. The whole-VCO benches now simulate Magic's extraction with the parallel fingers of each leaf merged into one device (`tools/merge_fingers.py`, run by `make layout`), with every wiring capacitor kept, and `signoff/vco.toml` names those netlists as the leaves' extracted views. The start-up bench at tt took 10 minutes finger by finger and 1 minute merged.
 
 The varactor stays finger by finger. Merged, its start-up amplitude at code 0 fell from 0.435 V to 0.309 V at tt, while merging the other five leaves moved it to 0.433 V (start-up bench, tt, one run each). The merged varactor has the same small-signal capacitance at 1.5 V on the gate and 0.9 V on VCTRL (1.984 pF a side in both), but under a 0.6 V sine at 2.6 GHz it moved 2.1% less charge in a test outside the project, and the tank at code 0 is close enough to its start-up limit that this shows in the amplitude. The cause inside the model was not found.
+
+## Oxide at ff on the extracted core
+
+On the extracted core the stress bench read 1.9928 V at ff against 1.98 V (`signoff run signoff/vco.toml` on commit 289c3a0), where the schematic had reached 1.9798 V. The worst device is a dummy finger at an end of the drawn NMOS pair, whose gate, drain and source all sit on the tail node, in the search run 8 ns after EN and in the code-31 run at VCTRL 1.6 V. The tail node rises to 1.993 V there, just above the supply, while the tank leaves its hold-down. The schematic has no device with its gate on the tail node, so the excursion was never judged before. A dummy gate on VSS would move the same voltage onto its gate to drain, so the fix is to keep the tail node under the supply at enable or to draw the pair without gate-connected dummies on that net. The row stays pending with 1.9928 V. At the crossings the same run read 2.121 V at ss with 1.98 V and passives high and 1.990 V at ff with passives high, which were not analysed.

@@ -1,0 +1,50 @@
+# Corners and crossings
+
+The corners of the limits are tt (27 C, 1.80 V), ss (-40 C, 1.62 V, passives high) and ff (85 C, 1.98 V, passives low). The crossings are four more corners that `make crossings` adds in `crossings/vco.toml`: ss at 1.98 V with passives high, ff at 1.62 V with passives low, ss at 1.62 V with passives low and ff at 1.98 V with passives high. They are run outside CI.
+
+## Knee margin
+
+The margin is the distance in codes from the fractional crossing of DET against VTH in the calibration staircase to the nearer edge of the window that keeps the searched code within one code of the knee, so 0.5 is the target and 1.5 the most. The slope is DET minus VTH from the knee code to the next.
+
+| corner | knee | crossing | searched | margin | slope | run |
+|---|---|---|---|---|---|---|
+| tt | 13 | 12.95 | 13 | 0.95 | 28.7 mV | calibration bench, multiplier 1.23, xcp, varactor, tail and comparator extracted (attempt 9 of the design notes) |
+| ss | 11 | 11.95 | 12 | 1.05 | 29.4 mV | same run |
+| ff | 14 | 15.36 | 15 | 0.64 | 28.0 mV | same run |
+| ff | 14 | 15.10 | 15 | 0.90 | 28.2 mV | `signoff run signoff/vco.toml` on commit 289c3a0, multiplier 1.22, six leaves extracted |
+| ss, 1.98 V, passives high | 11 | 11.49 | | 1.49 | 30.7 mV | staircase study, attempt 6, schematic |
+| ff, 1.62 V, passives low | 18 | 15.63 | | -1.37 | 15.2 mV | same study |
+| ss, 1.62 V, passives low | 10 | 10.61 | | 1.39 | 29.3 mV | same study |
+| ff, 1.98 V, passives high | 14 | 16.73 | | -0.73 | 26.4 mV | same study |
+
+In the run on commit 289c3a0 the calibration bench at tt and ss passed its 30 minutes, because the crossings and the whole sign-off ran together on the 8 cores at a load near 26, so tt and ss of the final multiplier come from the CI run. The four crossings of the final multiplier were not measured for the same reason, and the crossings above are those of the staircase study on the earlier threshold, schematic. The two crossings at ff that miss stand in the pending list.
+
+## Crossings
+
+One nominal run of each block's shortest bench at the four crossings, `make crossings` on commit 289c3a0, with xcp, tail, comparator, detector and threshold extracted with merged fingers and the varactor extracted finger by finger. The run shared the machine with a whole `signoff run`, and every bench that passed its 30 minutes is marked so.
+
+| bench, figure | limit | ss, 1.98 V, high | ff, 1.62 V, low | ss, 1.62 V, low | ff, 1.98 V, high |
+|---|---|---|---|---|---|
+| start-up, t90 | at most 200 ns | 26.4 ns | 26.0 ns | 29.3 ns | 34.2 ns |
+| start-up, settled peak at code 0 | | 0.453 V | 0.366 V | 0.482 V | 0.205 V |
+| tuning, f_low | at most 2.38 GHz | timed out | 2.303 GHz | timed out | 2.146 GHz |
+| tuning, f_high | at least 2.50 GHz | timed out | 2.647 GHz | timed out | 2.507 GHz |
+| tuning, searched code | | | 14 | | 17 |
+| calibration | at most 1 code | timed out | timed out | timed out | timed out |
+| stress, largest oxide voltage | at most 1.98 V | 2.121 V (missed) | 1.701 V | 1.832 V | 1.990 V (missed) |
+| comparator, nominal offset | | 0.50 mV | 0.10 mV | 0.62 mV | 0.24 mV |
+| comparator, hysteresis | | 0.76 mV | -0.46 mV | 2.14 mV | 0.24 mV |
+| detection chain, nominal decision point | | 0.67 code | no decision | no decision | 1.53 codes |
+
+The detection-chain bench drives the detector and the threshold with the tank and tail-node levels of the typical knee, so its figures away from tt show the chain's systematic shift rather than a row. At 1.62 V that stimulus puts a 1.68 V crest above the supply and the comparator never decides within the ramp. The oxide misses at the 1.98 V crossings are listed in the pending list.
+
+## Chip bias
+
+System and calibration benches at tt with IREF 10% low and high, `signoff sim signoff/vco.toml system calibration --schematic --corner tt_027C_1v80 --at iref_bias=9u,11u` on commit 5c29964 (multiplier 1.20, schematic).
+
+| IREF | knee | searched, calibration bench | crossing | margin | searched, system bench | peak after the search | supply current |
+|---|---|---|---|---|---|---|---|
+| 9 uA | 13 | 13 | 13.92 | 1.08 | 13 | 1.082 V | 2.99 mA |
+| 11 uA | 13 | 12 | 12.37 | 0.37 | 12 | 1.176 V | 3.41 mA |
+
+The knee code did not move in these staircases, while the crossing moved 1.5 codes over the 20% of IREF, because the replica's source current, and with it the replica's gate-source voltage, comes from IREF. Both searched codes are within one code of the knee.
