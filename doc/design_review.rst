@@ -81,7 +81,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Calibration at ss, -40 C, 1.62 V. DET follows the crest, which the PMOS pair pins 0.10 to 0.15 V under VDD at the knee, so DET against VTH moved about 5 mV a code and a 33 mV threshold error cost 14 codes.
      - fatal
      - The threshold is built on the tail node, which falls about 24 mV a code at the knee. VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2 at 120 uA, source on the tail node), taken down by a follower matched to the detector's. The ratio is two bars of the same poly. The replica's source is biased from IREF at 40 uA, so its gate recovers within one bit after the drain steps that couple onto it (design notes, Replica source's gate pulled by its drain).
-     - Staircase (inside the calibration bench), every corner, printing crest, trough, mean, tail node, DET and VTH at every code; calibration bench, every corner. On the schematic (``signoff sim signoff/vco.toml calibration --schematic`` on commit 5c29964's circuit) the knee and searched code were 13 and 13 at tt, 12 and 12 at ss, 14 and 14 at ff, with DET against VTH moving 27.5, 23.5 and 27.5 mV a code at the knee and 1.08, 1.47 and 1.10 codes of margin. With the four leaves xcp, varactor, tail and comparator extracted and a multiplier of 1.23, the same bench gave knee and searched code 13 and 13 at tt, 11 and 12 at ss, 14 and 15 at ff, with 0.95, 1.05 and 0.64 codes of margin (attempt 9). With the multiplier at 1.22 and all six leaves extracted, ``signoff run signoff/vco.toml`` on commit 289c3a0 gave knee 14 and searched code 15 at ff (0.90 code of margin), and its tt and ss runs passed the bench's 30 minutes on a loaded machine.
+     - Staircase (inside the calibration bench), every corner, printing crest, trough, mean, tail node, DET and VTH at every code; calibration bench, every corner. On the schematic (``signoff sim signoff/vco.toml calibration --schematic`` on commit 5c29964's circuit) the knee and searched code were 13 and 13 at tt, 12 and 12 at ss, 14 and 14 at ff, with DET against VTH moving 27.5, 23.5 and 27.5 mV a code at the knee and 1.08, 1.47 and 1.10 codes of margin. With the four leaves xcp, varactor, tail and comparator extracted and a multiplier of 1.23, the same bench gave knee and searched code 13 and 13 at tt, 11 and 12 at ss, 14 and 15 at ff, with 0.95, 1.05 and 0.64 codes of margin (attempt 9). With the multiplier at 1.22 and all six leaves extracted, ``signoff run signoff/vco.toml`` on commit 289c3a0 gave knee 14 and searched code 15 at ff (0.90 code of margin), and the CI run on commit e79e95a (same circuit) gave knee 13 and searched code 12 at tt and knee 11 and searched code 12 at ss, with 0.75 and 1.22 codes of margin. The slope was 28.8, 29.5 and 28.2 mV a code.
    * - R2
      - Calibration at the four crossings, where the knee moves from 10 to 18 and the first threshold missed by up to 5 codes.
      - serious

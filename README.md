@@ -39,7 +39,7 @@ The figures are from one `signoff run signoff/vco.toml` on the circuit of commit
 | startup (`t90_ns`) | at most 200 ns | | 41.8 ns | | met, 25.3 to 41.8 ns |
 | tuning_low (`f_low_ghz`) | at most 2.38 GHz | | 2.343 GHz | | met, 2.235 to 2.343 GHz |
 | tuning_high (`f_high_ghz`) | at least 2.50 GHz | | 2.568 GHz | | met, 2.568 to 2.654 GHz |
-| calibration (`code_error`) | at most 1 code | timed out | timed out | 1 (knee 14, searched 15) | not measured at tt and ss in this run |
+| calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 1 (knee 11, searched 12) | 1 (knee 14, searched 15) | met, tt and ss from the CI run on commit e79e95a (same circuit), where the knee margins were 0.75, 1.22 and 0.90 codes |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.73 mV | | | met |
 | oxide_stress (`vox_max_v`) | at most 1.98 V | | | 1.9928 V | missed, pending |
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
@@ -140,7 +140,7 @@ The system, start-up, tuning, calibration and stress rows are from the runs on c
 | tracking | 30 mismatch samples | 200 s | 501 s |
 | logic | Icarus, both testbenches | 2.2 s | 1.3 s |
 
-These times are from the schematic. The whole `signoff run signoff/vco.toml` on commit 289c3a0, with the leaves extracted and merged as above, spent 2921 s of wall time in its spec group while `make crossings` ran beside it at a load near 26 on the 8 cores, so its bench times are not given here. Each bench's time in a CI run is in that run's log.
+These times are from the schematic. The whole `signoff run signoff/vco.toml` on commit 289c3a0, with the leaves extracted and merged as above, spent 2921 s of wall time in its spec group while `make crossings` ran beside it at a load near 26 on the 8 cores, so its bench times are not given here. The whole `.ci/run` on a clean clone of commit e79e95a, alone on the 8 cores, took 26 minutes of wall time and 186 minutes of CPU time, of which the whole-VCO sign-off's spec group took 1397 s of wall time and its two faults 96 s.
 
 The whole `signoff run` of the older design (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time. It was not repeated on the present design.
 

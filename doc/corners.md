@@ -11,13 +11,15 @@ The margin is the distance in codes from the fractional crossing of DET against 
 | tt | 13 | 12.95 | 13 | 0.95 | 28.7 mV | calibration bench, multiplier 1.23, xcp, varactor, tail and comparator extracted (attempt 9 of the design notes) |
 | ss | 11 | 11.95 | 12 | 1.05 | 29.4 mV | same run |
 | ff | 14 | 15.36 | 15 | 0.64 | 28.0 mV | same run |
+| tt | 13 | 12.75 | 12 | 0.75 | 28.8 mV | CI run of `.ci/run` on commit e79e95a, multiplier 1.22, six leaves extracted |
+| ss | 11 | 11.78 | 12 | 1.22 | 29.5 mV | same run |
 | ff | 14 | 15.10 | 15 | 0.90 | 28.2 mV | `signoff run signoff/vco.toml` on commit 289c3a0, multiplier 1.22, six leaves extracted |
 | ss, 1.98 V, passives high | 11 | 11.49 | | 1.49 | 30.7 mV | staircase study, attempt 6, schematic |
 | ff, 1.62 V, passives low | 18 | 15.63 | | -1.37 | 15.2 mV | same study |
 | ss, 1.62 V, passives low | 10 | 10.61 | | 1.39 | 29.3 mV | same study |
 | ff, 1.98 V, passives high | 14 | 16.73 | | -0.73 | 26.4 mV | same study |
 
-In the run on commit 289c3a0 the calibration bench at tt and ss passed its 30 minutes, because the crossings and the whole sign-off ran together on the 8 cores at a load near 26, so tt and ss of the final multiplier come from the CI run. The four crossings of the final multiplier were not measured for the same reason, and the crossings above are those of the staircase study on the earlier threshold, schematic. The two crossings at ff that miss stand in the pending list.
+In the run on commit 289c3a0 the calibration bench at tt and ss passed its 30 minutes, because the crossings and the whole sign-off ran together on the 8 cores at a load near 26, so tt and ss of the final multiplier come from the CI run on commit e79e95a, whose circuit is the same. The four crossings of the final multiplier were not measured for the same reason, and the crossings above are those of the staircase study on the earlier threshold, schematic. The two crossings at ff that miss stand in the pending list.
 
 ## Crossings
 
