@@ -86,7 +86,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Calibration at the four crossings, where the knee moves from 10 to 18 and the first threshold missed by up to 5 codes.
      - serious
      - The threshold's structure and multiplier were chosen from staircases at all seven corners (seven attempts in the design notes, Threshold on the tail node). Two crossings at ff still miss and are listed as pending.
-     - ``make crossings`` (start-up, tuning, calibration, stress, comparator and detection-chain benches at the four crossings, outside CI) with the table in the corner record. The calibration bench passed its 30 minutes at every crossing in that run. The staircase study of the earlier threshold (schematic) gave margins of 1.49, -1.37, 1.39 and -0.73 codes at the four crossings, and the two crossings at ff are pending.
+     - ``make crossings`` (start-up, tuning, calibration, stress, comparator and detection-chain benches at the four crossings, outside CI) with the table in the corner record. The calibration bench ran past its 30-minute limit at every crossing in that run. The staircase study of the earlier threshold (schematic) gave margins of 1.49, -1.37, 1.39 and -0.73 codes at the four crossings, and the two crossings at ff are pending.
    * - R3
      - Oxide at ff, 1.9818 V in the EN buffer's first stage, and the stress bench never judged the search itself.
      - serious

@@ -29,7 +29,7 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from one `signoff run signoff/vco.toml` on the circuit of commit 289c3a0, with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The run shared the 8 cores with `make crossings`, so the calibration bench passed its 30 minutes at tt and ss. The model and the flow are not built, so their rows are not measured.
+The figures are from one `signoff run signoff/vco.toml` on the circuit of commit 289c3a0, with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The run shared the 8 cores with `make crossings`, so the calibration bench ran past its 30-minute limit at tt and ss. The model and the flow are not built, so their rows are not measured.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|

@@ -19,11 +19,11 @@ The margin is the distance in codes from the fractional crossing of DET against 
 | ss, 1.62 V, passives low | 10 | 10.61 | | 1.39 | 29.3 mV | same study |
 | ff, 1.98 V, passives high | 14 | 16.73 | | -0.73 | 26.4 mV | same study |
 
-In the run on commit 289c3a0 the calibration bench at tt and ss passed its 30 minutes, because the crossings and the whole sign-off ran together on the 8 cores at a load near 26, so tt and ss of the final multiplier come from the CI run on commit e79e95a, whose circuit is the same. The four crossings of the final multiplier were not measured for the same reason, and the crossings above are those of the staircase study on the earlier threshold, schematic. The two crossings at ff that miss stand in the pending list.
+In the run on commit 289c3a0 the calibration bench at tt and ss ran past its 30-minute limit, because the crossings and the whole sign-off ran together on the 8 cores at a load near 26, so tt and ss of the final multiplier come from the CI run on commit e79e95a, whose circuit is the same. The four crossings of the final multiplier were not measured for the same reason, and the crossings above are those of the staircase study on the earlier threshold, schematic. The two crossings at ff that miss stand in the pending list.
 
 ## Crossings
 
-One nominal run of each block's shortest bench at the four crossings, `make crossings` on commit 289c3a0, with xcp, tail, comparator, detector and threshold extracted with merged fingers and the varactor extracted finger by finger. The run shared the machine with a whole `signoff run`, and every bench that passed its 30 minutes is marked so.
+One nominal run of each block's shortest bench at the four crossings, `make crossings` on commit 289c3a0, with xcp, tail, comparator, detector and threshold extracted with merged fingers and the varactor extracted finger by finger. The run shared the machine with a whole `signoff run`, and every bench that ran past its 30-minute limit is marked so.
 
 | bench, figure | limit | ss, 1.98 V, high | ff, 1.62 V, low | ss, 1.62 V, low | ff, 1.98 V, high |
 |---|---|---|---|---|---|
