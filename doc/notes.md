@@ -200,3 +200,7 @@ The varactor stays finger by finger. Merged, its start-up amplitude at code 0 fe
 ## Oxide at ff on the extracted core
 
 On the extracted core the stress bench read 1.9928 V at ff against 1.98 V (`signoff run signoff/vco.toml` on commit 289c3a0), where the schematic had reached 1.9798 V. The worst device is a dummy finger at an end of the drawn NMOS pair, whose gate, drain and source all sit on the tail node, in the search run 8 ns after EN and in the code-31 run at VCTRL 1.6 V. The tail node rises to 1.993 V there, just above the supply, while the tank leaves its hold-down. The schematic has no device with its gate on the tail node, so the excursion was never judged before. A dummy gate on VSS would move the same voltage onto its gate to drain, so the fix is to keep the tail node under the supply at enable or to draw the pair without gate-connected dummies on that net. The row stays pending with 1.9928 V. At the crossings the same run read 2.121 V at ss with 1.98 V and passives high and 1.990 V at ff with passives high, which were not analysed.
+
+## Via cuts off their pitch
+
+With the multiplier bar lengthened from 30.1 to 35.5 um, the threshold failed via.2 in KLayout and Magic: two first-via cuts of one array stood 0.165 um apart. The array's first cut sat half a grid step off, and each cut was snapped on its own, so one pitch rounded down. `cuts` in the layout script now snaps the first cut and keeps the exact pitch from it, and all six leaves passed DRC again.
