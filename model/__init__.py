@@ -19,3 +19,4 @@ COIL_HENRY = 2e-9
 COIL_OHM = 3.07
 
 BOLTZMANN = 1.380649e-23
+from vcolib.wrdata import read as wrdata_read  # noqa: E402,F401

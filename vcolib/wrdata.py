@@ -6,7 +6,7 @@ import numpy as np
 from vcolib import MeasureError
 
 
-def read(path, names=()):
+def read(path, names=(), scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -14,8 +14,8 @@ def read(path, names=()):
         header = stream.readline().split()
     if not header:
         raise MeasureError(f"{path}: empty file")
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not time")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale}")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column names")
     missing = [name for name in names if name not in header]
@@ -41,7 +41,7 @@ def read(path, names=()):
     steps = np.diff(table[:, 0])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}: time does not increase at data row {row + 1} "
+        raise MeasureError(f"{path}: {scale} does not increase at data row {row + 1} "
                            f"(raise numdgt if the steps are finer than the printed digits)")
 
     return {name: table[:, index] for index, name in enumerate(header)}
