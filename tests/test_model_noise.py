@@ -106,8 +106,8 @@ def test_fewer_phases_than_asked_fails(cases):
 
 
 def test_the_decks_hold_the_replaced_lines():
-    assert noise.TANK_PARAMETERS in (ROOT / "model" / "decks" / "tank.sp").read_text()
-    assert noise.TAIL_PARAMETERS in (ROOT / "model" / "decks" / "tailnode.sp").read_text()
+    assert noise.TANK_PARAMETERS in (ROOT / "model" / "decks" / "noise_tank.sp").read_text()
+    assert noise.TAIL_PARAMETERS in (ROOT / "model" / "decks" / "noise_tail.sp").read_text()
 
 
 def test_bits_of_the_code():
