@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid layout logic test typical signoff crossings check clean
+.PHONY: all cosim gmid layout logic flow test typical signoff crossings check clean
 
 all: cosim gmid layout
 
@@ -28,6 +28,10 @@ layout:
 
 logic:
 	bash benches/logic.sh
+
+# the search logic through the stock openroad flow, into build/flow
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,9 +2,9 @@ set period 20.0
 create_clock -name clk -period $period [get_ports clk]
 
 # port budgets
-# en, cal_en, cmp and rst_n come from the analog block and the outputs drive its
-# interface buffers, whose RC filters take about 3 ns, so 20% of the period is
-# left to the analog side at each end
+# the inputs reach the logic through the analog block's RC filters and buffers
+# (about 3 ns) and the outputs drive its switches and buffers, so 20% of the
+# period is left to the analog side at each end
 set outside [expr {0.2 * $period}]
 set_input_delay $outside -clock clk [get_ports {en cal_en cmp rst_n}]
 set_output_delay $outside -clock clk [get_ports {code[*] fast cmp_clk done}]

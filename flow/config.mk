@@ -7,8 +7,8 @@ export VERILOG_FILES = $(abspath $(PROJECT_FLOW)/../rtl/cal_sar.sv)
 export SDC_FILE      = $(PROJECT_FLOW)/cal_sar.sdc
 
 # floorplan
-# the logic is tens of cells, and the die is sized so that one met4 and
-# one met5 strap of the platform's grid still cross the core
+# about a hundred cells fill half of this core, which is wide enough for two of
+# the platform's met4 and met5 straps (27 um pitch) each way
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 
@@ -17,4 +17,6 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# hold is repaired to 0.1 ns, to cover the step from estimated to extracted parasitics
 export HOLD_SLACK_MARGIN = 0.1
