@@ -29,7 +29,7 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from one `signoff run signoff/vco.toml` on the circuit of commit 289c3a0, with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The run shared the 8 cores with `make crossings`, so the calibration bench ran past its 30-minute limit at tt and ss. The model and the flow are not built, so their rows are not measured.
+The figures are from one `signoff run signoff/vco.toml` on the circuit of commit 289c3a0, with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The run shared the 8 cores with `make crossings`, so the calibration bench ran past its 30-minute limit at tt and ss. The model is not built, so its rows are not measured. The flow rows are from one `signoff sim signoff/vco.toml flow` on commit 2f3f785, which has no corner, so their figures stand in the tt column.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
@@ -45,7 +45,9 @@ The figures are from one `signoff run signoff/vco.toml` on the circuit of commit
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
 | phase_noise, phase_noise_stretch, model_agreement | -112 dBc/Hz, -118 dBc/Hz, 5% | | | | not built (model) |
-| flow rows (slack, route violations) | | | | | not built (flow) |
+| flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 10.112 ns, 11.66 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.314 ns, 0.232 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
 With four leaves extracted and the threshold's multiplier at 1.23, the calibration bench alone gave knee and searched code 13 and 13 at tt, 11 and 12 at ss, and 14 and 15 at ff. The knee margins at all seven corners, the crossing runs and the runs with IREF 10% low and high are in the corner record (`doc/corners.md`, Corners and crossings). Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
@@ -55,10 +57,11 @@ With four leaves extracted and the threshold's multiplier at 1.23, the calibrati
 |---|---|
 | `make typical` | runs the whole VCO at tt_027C_1v80 with the search acting, and prints its figures |
 | `make layout` | draws the core leaves into `build/gds/` with Magic's device generators and gdstk |
+| `make flow` | takes the search logic through the stock OpenROAD flow into `build/flow/` |
 | `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
 
 ## Ports
 
@@ -125,9 +128,15 @@ Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with t
 
 In `signoff/vco.toml` the six leaves have their layout keys, and their estimated loads are gone from `spice/wires.spice`. Magic's extraction (capacitance only) has one device a finger, which made every whole-VCO bench about three times slower, so `make layout` also writes each leaf's extraction with its parallel fingers merged into one device (`tools/merge_fingers.py`), and the whole-VCO benches simulate those netlists. The varactor is simulated finger by finger, because merged it lowered the amplitude at code 0 (see the design notes). The figures of the whole VCO under Results and Datasheet come from those netlists.
 
+## Logic flow
+
+`flow/run.sh` (`make flow`) takes `rtl/cal_sar.sv` through the stock OpenROAD-flow-scripts flow for sky130hd, with the configuration and SDC in `flow/`. The stock Yosys script reads the SystemVerilog as it is. The SDC gives `clk` 50 MHz, leaves 4 ns (20% of the period) to the analog side at every input and output, and sets 5% early and late derates on cell and net delays. The flow repairs timing at the kit's ss_n40C_1v40 and ff_n40C_1v95 Liberty together (CORNERS = slow fast), with a hold margin of 0.1 ns. The `flow` bench then times the routed design on the flow's extracted SPEF in one OpenROAD session for each Liberty (`flow/timing.tcl`), and adds the detailed router's DRC count to the antenna violations of its last check.
+
+In the run named under Results the routed block is 60 x 60 um with a 48.76 x 48.96 um core, and holds 136 cells, 30 of them taps, at 49% utilization. The worst setup path at both corners is the combinational one from `en` to `fast`, and the worst hold path is the second stage of the `cal_en` synchronizer.
+
 ## CPU time of the benches
 
-The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
+The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The flow row is from `signoff sim signoff/vco.toml flow` on commit 2f3f785, beside other work, with two threads. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
 
 | bench | runs at tt | wall time | CPU time |
 |---|---|---|---|
@@ -139,6 +148,7 @@ The system, start-up, tuning, calibration and stress rows are from the runs on c
 | comparator | 30 mismatch samples | 212 s | 582 s |
 | tracking | 30 mismatch samples | 200 s | 501 s |
 | logic | Icarus, both testbenches | 2.2 s | 1.3 s |
+| flow | the stock flow, then one timing session at each Liberty corner | 93 s | 111 s |
 
 These times are from the schematic. The whole `signoff run signoff/vco.toml` on commit 289c3a0, with the leaves extracted and merged as above, spent 2921 s of wall time in its spec group while `make crossings` ran beside it at a load near 26 on the 8 cores, so its bench times are not given here. The whole `.ci/run` on a clean clone of commit e79e95a, alone on the 8 cores, took 26 minutes of wall time and 186 minutes of CPU time, of which the whole-VCO sign-off's spec group took 1397 s of wall time and its two faults 96 s.
 
@@ -150,6 +160,7 @@ The whole `signoff run` of the older design (three corners, the mismatch samples
 |---|---|
 | `spice/` | leaf subcircuits, the analog top and the wire loads |
 | `rtl/` | search logic and its `d_cosim` wrapper |
+| `flow/` | configuration, SDC and script of the stock OpenROAD flow for the logic, its timing script and report reader |
 | `benches/` | ngspice decks and the command benches that run them |
 | `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress from the ngspice listing) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |

@@ -204,3 +204,9 @@ On the extracted core the stress bench read 1.9928 V at ff against 1.98 V (`sign
 ## Via cuts off their pitch
 
 With the multiplier bar lengthened from 30.1 to 35.5 um, the threshold failed via.2 in KLayout and Magic: two first-via cuts of one array stood 0.165 um apart. The array's first cut sat half a grid step off, and each cut was snapped on its own, so one pitch rounded down. `cuts` in the layout script now snaps the first cut and keeps the exact pitch from it, and all six leaves passed DRC again.
+
+## Flow reports that are empty when clean
+
+The stock flow writes its detailed-route DRC report and its antenna report as empty files when there is nothing to report, so an empty file cannot be told from one that a failed step never filled. The flow bench reads both counts from the route stage's metrics (`5_2_route.json`) instead, and fails when a key is missing. The antenna keys appear twice there, once from the check inside the repair loop and once from the final check, and a JSON reader keeps the last, which is the final one.
+
+`report_parasitic_annotation` on the routed logic with the flow's SPEF found two unannotated drivers: the output of `clkload0`, a dummy load that the clock tree builder leaves without a net, and the LO output of a tie cell, whose net has no load. A check for zero unannotated drivers would fail on a clean design, so `flow/timing.tcl` counts only unannotated drivers whose net has a load. For a pin without a net, `get_nets -of_objects` returns the string NULL, not an empty list, and the script tests for both.
