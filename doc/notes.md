@@ -204,3 +204,15 @@ On the extracted core the stress bench read 1.9928 V at ff against 1.98 V (`sign
 ## Via cuts off their pitch
 
 With the multiplier bar lengthened from 30.1 to 35.5 um, the threshold failed via.2 in KLayout and Magic: two first-via cuts of one array stood 0.165 um apart. The array's first cut sat half a grid step off, and each cut was snapped on its own, so one pitch rounded down. `cuts` in the layout script now snaps the first cut and keeps the exact pitch from it, and all six leaves passed DRC again.
+
+## Impulse of zero width
+
+The first impulse trains of the impulse-sensitivity deck were PULSE sources with a pulse width of 0, which ngspice reads as the default width, the whole run. Every impulse therefore stayed on at 10 mA after its rise. The pulses now have a 2 ps flat top between 1 ps edges.
+
+## Phase shift of the time step itself
+
+At a 10 ps time step the tail node's mean sensitivity came out 10% above that of a 2.5 ps run, and the tank's mean moved by 7% of its rms (trial runs of the impulse-sensitivity deck, tt_027C_1v80, code 12, the six drawn leaves extracted, one run at each step). After each pulse corner ngspice restarts with small steps, and while they are small the numerical oscillation runs near its true frequency instead of the 0.2% slower one of 10 ps steps, which adds about 5e-4 rad to every impulse. The crossings themselves scatter by only 1 fs. The deck now runs at 5 ps, where the means and rms values of both nodes are within 1.3% of the 2.5 ps run, the tank's mean as a fraction of its rms.
+
+## Impulse phases bunched by a period error
+
+The impulses of a train are spaced by a whole number of periods plus a fraction of one, from the period that the deck is given, so an error of that period adds up over the train. In a trial run 0.17% off, with 24 periods between impulses, each impulse moved on by about 0.01 cycle instead of 0.05, and the twenty impulses covered a quarter of the cycle. The measurement now fails with the measured period when the phases of a node leave a gap wider than two steps, and the runs are repeated once at that period.
