@@ -197,3 +197,41 @@ def test_the_deck_holds_what_start_replaces():
                  f"phases={isf.PHASES} "):
         assert text in deck
     assert isf.CHARGES == {"tank": 20e-15, "tail": 40e-15}
+
+
+class Finished:
+    def wait(self):
+        return 0
+
+
+def test_a_phase_gap_runs_the_pair_again_at_the_measured_period(monkeypatch, tmp_path):
+    periods, outcomes = [], [isf.PhaseGap("gap", 3.9e-10), None, "first", "second"]
+
+    def start(env, code, period, scale, name):
+        periods.append(period)
+        return Finished()
+
+    monkeypatch.setattr(isf, "start", start)
+    monkeypatch.setattr(isf.sim, "finish", lambda name, process, env: ({}, tmp_path))
+
+    def measure(path):
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(isf, "measure", measure)
+    assert isf.pair({}, 12, 4.1e-10) == ("first", "second")
+    assert periods == [4.1e-10, 4.1e-10, 3.9e-10, 3.9e-10]
+
+
+def test_a_second_phase_gap_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(isf, "start", lambda env, code, period, scale, name: Finished())
+    monkeypatch.setattr(isf.sim, "finish", lambda name, process, env: ({}, tmp_path))
+
+    def measure(path):
+        raise isf.PhaseGap("gap", 3.9e-10)
+
+    monkeypatch.setattr(isf, "measure", measure)
+    with pytest.raises(SystemExit, match="gap"):
+        isf.pair({}, 12, 4.1e-10)
