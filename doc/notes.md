@@ -210,3 +210,14 @@ With the multiplier bar lengthened from 30.1 to 35.5 um, the threshold failed vi
 The stock flow writes its detailed-route DRC report and its antenna report as empty files when there is nothing to report, so an empty file cannot be told from one that a failed step never filled. The flow bench reads both counts from the route stage's metrics (`5_2_route.json`) instead, and fails when a key is missing. The antenna keys appear twice there, once from the check inside the repair loop and once from the final check, and a JSON reader keeps the last, which is the final one.
 
 `report_parasitic_annotation` on the routed logic with the flow's SPEF found two unannotated drivers: the output of `clkload0`, a dummy load that the clock tree builder leaves without a net, and the LO output of a tie cell, whose net has no load. A check for zero unannotated drivers would fail on a clean design, so `flow/timing.tcl` counts only unannotated drivers whose net has a load. For a pin without a net, `get_nets -of_objects` returns the string NULL, not an empty list, and the script tests for both.
+## Impulse of zero width
+
+The first impulse trains of the impulse-sensitivity deck were PULSE sources with a pulse width of 0, which ngspice reads as the default width, the whole run. Every impulse therefore stayed on at 10 mA after its rise. The pulses now have a 2 ps flat top between 1 ps edges.
+
+## Phase shift of the time step itself
+
+At a 10 ps time step the tail node's mean sensitivity came out 10% above that of a 2.5 ps run, and the tank's mean moved by 7% of its rms (trial runs of the impulse-sensitivity deck, tt_027C_1v80, code 12, the six drawn leaves extracted, one run at each step). After each pulse corner ngspice restarts with small steps, and while they are small the numerical oscillation runs near its true frequency instead of the 0.2% slower one of 10 ps steps, which adds about 5e-4 rad to every impulse. The crossings themselves scatter by only 1 fs. The deck now runs at 5 ps, where the means and rms values of both nodes are within 1.3% of the 2.5 ps run, the tank's mean as a fraction of its rms.
+
+## Impulse phases bunched by a period error
+
+The impulses of a train are spaced by a whole number of periods plus a fraction of one, from the period that the deck is given, so an error of that period adds up over the train. In a trial run 0.17% off, with 24 periods between impulses, each impulse moved on by about 0.01 cycle instead of 0.05, and the twenty impulses covered a quarter of the cycle. The measurement now fails with the measured period when the phases of a node leave a gap wider than two steps, and the runs are repeated once at that period.
