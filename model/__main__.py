@@ -1,10 +1,12 @@
 """The model bench: block runs at the bench's corner, then amplitude, search, tuning and phase noise."""
 
+import json
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from model import CODES, MeasureError, amplitude, figure, pair, sense, tank, vcodeck
+from model import CODES, MeasureError, amplitude, figure, isf, noise, pair, phase_noise, sense, tank, vcodeck
 from vcolib import knee
 
 VCTRL = 0.9
@@ -41,12 +43,48 @@ def main():
     # tuning at the searched code
     hertz = [amplitude.solve(codes[searched], tk, vctrl).frequency for vctrl in ENDS]
 
+    # noise of the blocks at the searched code, and the whole vco forced to it with impulses injected
+    noise_runs = noise.start(env, noise.OperatingPoint(searched, op.vcm, op.amplitude, op.vtail, op.frequency, VCTRL))
+    first, second = isf.pair(env, searched, 1 / op.frequency)
+    sources = noise.densities(env, noise_runs)
+    for node, found in isf.linearity(first, second).items():
+        print(f"model: impulses at twice the charge shift the {node} node's phase {found.ratio:.3f} times as "
+              f"far, the worst phase departing by {found.worst:.3f} of the rms shift")
+        figure(f"isf_linearity_{node}", found.ratio)
+    pn, shares = phase_noise.estimate(first.nodes, sources)
+    print("model: phase noise at 1 MHz is an estimate from impulse injection and .noise; shares in dBc/Hz:")
+    for share in shares:
+        print(f"model: {share.name:9s} {share.node:4s} white {phase_noise.dbc(max(share.white, 1e-300)):7.1f} "
+              f"flicker {phase_noise.dbc(max(share.flicker, 1e-300)):7.1f}")
+    transistors = first.amplitude
+    print(f"model: transistors forced to code {searched}: {transistors:.4f} V at {first.hertz / 1e9:.4f} GHz")
+
+    # curves of the run, for the datasheet's plots
+    tuning = np.round(np.arange(ENDS[0], ENDS[1] + 1e-9, 0.05), 3)
+    offsets = np.logspace(5, 7, 21)
+    curves = {
+        "corner": env["SIGNOFF_CORNER"], "searched_code": searched, "knee_code": knee_code,
+        "codes": {name: [getattr(point, name) for point in operating]
+                  for name in ("amplitude", "tail_current", "vtail", "vcm", "frequency")},
+        "det": list(det), "vth": list(vth),
+        "tuning": {"vctrl": list(tuning),
+                   "hertz": [amplitude.solve(codes[searched], tk, vctrl).frequency for vctrl in tuning]},
+        "isf": {node: {"phase": list(found.phase), "h": list(found.h)} for node, found in first.nodes.items()},
+        "phase_noise": {"offset": list(offsets),
+                        "dbc": [phase_noise.estimate(first.nodes, sources, offset)[0] for offset in offsets]},
+        "shares": {share.name: {"white": share.white, "flicker": share.flicker} for share in shares},
+    }
+    Path(env["SIGNOFF_DIR"], "model.json").write_text(json.dumps(curves, indent=1, default=float))
+
     figure("knee_code", knee_code)
     figure("searched_code", searched)
     figure("amp_v", op.amplitude)
     figure("f_low_ghz", min(hertz) / 1e9)
     figure("f_high_ghz", max(hertz) / 1e9)
     figure("kvco_mhz_per_v", (hertz[1] - hertz[0]) / (ENDS[1] - ENDS[0]) / 1e6)
+    figure("amp_transistor_v", transistors)
+    figure("amp_error_pct", 100 * abs(op.amplitude - transistors) / transistors)
+    figure("pn_1mhz_dbc", pn)
 
 
 if __name__ == "__main__":

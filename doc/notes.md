@@ -210,6 +210,7 @@ With the multiplier bar lengthened from 30.1 to 35.5 um, the threshold failed vi
 The stock flow writes its detailed-route DRC report and its antenna report as empty files when there is nothing to report, so an empty file cannot be told from one that a failed step never filled. The flow bench reads both counts from the route stage's metrics (`5_2_route.json`) instead, and fails when a key is missing. The antenna keys appear twice there, once from the check inside the repair loop and once from the final check, and a JSON reader keeps the last, which is the final one.
 
 `report_parasitic_annotation` on the routed logic with the flow's SPEF found two unannotated drivers: the output of `clkload0`, a dummy load that the clock tree builder leaves without a net, and the LO output of a tie cell, whose net has no load. A check for zero unannotated drivers would fail on a clean design, so `flow/timing.tcl` counts only unannotated drivers whose net has a load. For a pin without a net, `get_nets -of_objects` returns the string NULL, not an empty list, and the script tests for both.
+
 ## Impulse of zero width
 
 The first impulse trains of the impulse-sensitivity deck were PULSE sources with a pulse width of 0, which ngspice reads as the default width, the whole run. Every impulse therefore stayed on at 10 mA after its rise. The pulses now have a 2 ps flat top between 1 ps edges.
