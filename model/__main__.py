@@ -54,8 +54,9 @@ def main():
     pn, shares = phase_noise.estimate(first.nodes, sources)
     print("model: phase noise at 1 MHz is an estimate from impulse injection and .noise; shares in dBc/Hz:")
     for share in shares:
-        print(f"model: {share.name:9s} {share.node:4s} white {phase_noise.dbc(max(share.white, 1e-300)):7.1f} "
-              f"flicker {phase_noise.dbc(max(share.flicker, 1e-300)):7.1f}")
+        terms = [f"{kind} {phase_noise.dbc(value):7.1f}" if value > 0 else f"{kind}    none"
+                 for kind, value in (("white", share.white), ("flicker", share.flicker))]
+        print(f"model: {share.name:9s} {share.node:4s} {' '.join(terms)}")
     transistors = first.amplitude
     print(f"model: transistors forced to code {searched}: {transistors:.4f} V at {first.hertz / 1e9:.4f} GHz")
 
