@@ -222,3 +222,9 @@ At a 10 ps time step the tail node's mean sensitivity came out 10% above that of
 ## Impulse phases bunched by a period error
 
 The impulses of a train are spaced by a whole number of periods plus a fraction of one, from the period that the deck is given, so an error of that period adds up over the train. In a trial run 0.17% off, with 24 periods between impulses, each impulse moved on by about 0.01 cycle instead of 0.05, and the twenty impulses covered a quarter of the cycle. The measurement now fails with the measured period when the phases of a node leave a gap wider than two steps, and the runs are repeated once at that period.
+
+## Phase noise set by the tail filter
+
+The first run of the model (`signoff sim signoff/vco.toml model` at tt_027C_1v80 on commit 32b3d17, the six drawn leaves extracted) estimated -104.4 dBc/Hz at 1 MHz against the specification's -112. The flicker share of the tail alone was -104.5 dBc/Hz, and every other share was under -125. The tail node's impulse sensitivity is almost all mean (1.33e11 rad/C mean against 1.36e11 rms), so a slow change of the tail current moves the frequency, by about 21 MHz/mA, which agrees with the 26 MHz/mA that the model's own frequency falls between codes 12 and 13. The noise current into the tail node at 1 MHz was 1.58e-19 A^2/Hz, of which the four filter bars made about 57% and the bias's diode and mirror, reaching the gate through the DAC and the reference, about 35%. The filter of 100 kohm against about 5.5 pF had its corner near 290 kHz, so it cut them only about 13 times at 1 MHz, where the plan had asked for a corner of 100 kHz or lower.
+
+The filter is now 800 kohm (32 bars) against four MOS capacitors of 20/9, about 11 pF of gate with the tail device, a corner near 18 kHz. On the schematic tail the noise current at 1 MHz fell to 9.4e-21 A^2/Hz, near the tail device's own flicker noise (one-off `.noise` runs of the model's tail deck at tt with the tail as schematic). The bypass still shorts the filter while the code moves, and the gate's time constant through the reference diode stays near 11 ns at code 0.
