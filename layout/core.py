@@ -349,12 +349,18 @@ def resistor_ends(cell):
 
 # tail mirror, enable switch, filter and bypass
 
+# bars and mos capacitors of the tail's gate filter, as in its schematic
+# the count of bars must stay even for the last bar to end at the top, where the gate track is taken
+FILTER_BARS = 32
+FILTER_CAPS = 4
+
+
 def tail(lib, folder):
     made = generate({
         "tail_mirror": mos("n", 10, 1, 42),
         "tail_enable": mos("n", 10, 0.15, 20),
         "tail_fast": mos("nlvt", 4, 0.15, 1),
-        "tail_filter_cap": mos("n", 20, 4, 1),
+        "tail_filter_cap": mos("n", 20, 9, 1),
         "tail_filter_res": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 27.5}),
         "tail_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
     }, folder)
@@ -441,8 +447,9 @@ def tail(lib, folder):
 
     # filter capacitors left of the mirror, sources and drains strapped to their rings
     caps = []
-    x = gate_x - 2.5 - (filter_cap.ring[2] - filter_cap.ring[0]) / 2
-    for _ in range(2):
+    cap_width = filter_cap.ring[2] - filter_cap.ring[0]
+    x = gate_x - 2.5 - cap_width / 2
+    for _ in range(FILTER_CAPS):
         placed = Placed(cell, filter_cap, x, 0)
         for index, side in ((0, -1), (1, 1)):
             sx = placed.strip(index)[0]
@@ -453,30 +460,31 @@ def tail(lib, folder):
         box(cell, "m2", px - 0.5, placed.pad(0, +1)[1], px + 0.5, tracks["gate"])
         cuts(cell, "via2", px - 0.3, tracks["gate"] - 0.1, px + 0.3, tracks["gate"] + 0.1)
         caps.append(placed)
-        x -= (filter_cap.ring[2] - filter_cap.ring[0]) + 1.0
+        x -= cap_width + 1.0
 
-    # filter resistor in four series bars, ref at the first bar's top and gate at the last bar's top
+    # filter resistor as a serpentine of series bars, ref at the first bar's top and gate at the last bar's top
     resistor = made["tail_filter_res"]
     (rl, rb), (rr, rt) = resistor.bounding_box()
     ends = resistor_ends(resistor)
     pitch = rr - rl + 0.6
-    bars_x = [caps[-1].ring[0] - 2.0 - (rr - rl) / 2 - k * pitch for k in range(4)]
+    bars_x = [caps[-1].ring[0] - 2.0 - (rr - rl) / 2 - k * pitch for k in range(FILTER_BARS)]
     for bx in bars_x:
         cell.add(gdstk.Reference(resistor, (bx, 0)))
     low_end, high_end = ends[0], ends[-1]
-    for k in range(3):
+    for k in range(FILTER_BARS - 1):
         end = low_end if k % 2 == 0 else high_end
         y0, y1 = end[0][1], end[1][1]
         box(cell, "m1", bars_x[k + 1] - 0.125, y0, bars_x[k] + 0.125, y1)
-    for bx, net in ((bars_x[0], "ref"), (bars_x[3], "gate")):
+    for bx, net in ((bars_x[0], "ref"), (bars_x[-1], "gate")):
         y0, y1 = high_end[0][1], high_end[1][1]
         cuts(cell, "via1", bx - 0.075, y0 + 0.2, bx + 0.075, y1 - 0.2)
         box(cell, "m2", bx - 0.13, y0 + 0.115, bx + 0.13, tracks[net])
         cuts(cell, "via2", bx - 0.1, tracks[net] - 0.1, bx + 0.1, tracks[net] + 0.1)
-    left = bars_x[3] - 0.6
+
+    # ref stops at the first bar, to keep it off the filter's inner nodes
     for net, y in tracks.items():
         right = {"ref": max(ref_x, ref_stub), "gate": gate_stub, "fast": fast_x}[net] + 0.4
-        start = left if net != "fast" else fast_x - 0.4
+        start = {"ref": bars_x[0] - 0.6, "gate": bars_x[-1] - 0.6, "fast": fast_x - 0.4}[net]
         box(cell, "m3", start, y - 0.3, right, y + 0.3)
 
     # tail mim right of the enable switch, tail reaching its top plate on fourth metal
@@ -498,8 +506,8 @@ def tail(lib, folder):
     for side in (0, 2):
         x = rows[0].ring[side] + (0.115 if side == 0 else -0.115)
         box(cell, "m1", x - 0.115, rows[1].ring[3] - 0.5, x + 0.115, rows[0].ring[1] + 0.5)
-    box(cell, "m1", caps[1].ring[2] - 0.23, -0.4, caps[0].ring[0] + 0.23, 0.4)
-    box(cell, "m1", caps[0].ring[2] - 0.23, -0.4, rows[0].ring[0] + 0.23, 0.4)
+    for placed, neighbour in zip(caps, [rows[0]] + caps):
+        box(cell, "m1", placed.ring[2] - 0.23, -0.4, neighbour.ring[0] + 0.23, 0.4)
 
     label(cell, "m1", "vss", rows[1].ring[2] - 0.1, rows[1].y)
     label(cell, "m3", "ref", ref_x, tracks["ref"])
