@@ -14,7 +14,7 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
         |   tail: EN switch in the drain, 1:20 mirror,       |
-        |         100 kohm filter, FAST bypass               |
+        |         800 kohm filter, FAST bypass               |
         |                     | REF                          |
         |   tail_dac: 50 uA floor + 5 binary units <-- bias <-- IREF 10 uA
         |
