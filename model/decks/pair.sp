@@ -13,10 +13,14 @@ xdac vdd pbias ref codeb0 codeb1 codeb2 codeb3 codeb4 tail_dac
 xbias vdd 0 iref pbias bleed vth pweak bias
 xthr vdd 0 tail vth pweak clear threshold
 
-* enabled, with the filter resistor bypassed: the drain's steps couple onto the filtered gate and
-* would take microseconds to leak off, while the settled gate sits at the reference either way
+* enabled, filter resistor in, as after the search
 ven en 0 {vdd}
-vfast fast 0 {vdd}
+vfast fast 0 0
+
+* no dc current flows in the filter, so the settled gate sits at the reference, but the drain's
+* steps couple onto the gate and would take the filter's 9 us to leak off, so it is held there
+egate gate_hold 0 ref 0 1
+rgate gate_hold gate 10
 vclear clear 0 0
 vcodeb0 codeb0 0 {vdd}
 vcodeb1 codeb1 0 {vdd}
