@@ -112,3 +112,8 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - serious
      - The slope comes from the tail node, 23 to 28 mV a code at the knee at the three corners of the limits, so the followers were kept on the substrate with no isolated p-well. The threshold's follower is four times the detector's and its replica has 16 um2 of gate. The mismatch row is now the whole detection chain in codes.
      - Detection-chain bench, 30 fixed-seed samples at tt (detector, threshold, comparator on the clamped rail), each sample's offset over its own step: 0.248 code sigma against 0.3 in ``signoff run signoff/vco.toml`` on commit 289c3a0, with detector, threshold and comparator extracted.
+   * - R8
+     - Phase noise: the tail node's impulse sensitivity is almost all mean (1.33e11 rad/C mean, 1.36e11 rms), so noise of the tail current at 1 MHz goes straight into frequency, and the 100 kohm filter against 5.5 pF (corner near 290 kHz) passed the resistor's and the bias's noise. The model estimated -104.4 dBc/Hz at tt against -112.
+     - serious
+     - The filter is 800 kohm in 32 bars against four MOS capacitors of 20/9, about 11 pF with the tail device, a corner near 18 kHz. The bypass still shorts it while the code moves, so the search is unchanged. The tail is redrawn with the new filter.
+     - Model bench, every corner (phase_noise row), and the planted fault ``tail_filter_tap`` (the gate taken from the second bar), which must fail that row. At tt the estimate is -115.3 dBc/Hz on the extracted core.
