@@ -351,8 +351,8 @@ def resistor_ends(cell):
 
 # bars and mos capacitors of the tail's gate filter, as in its schematic
 # the count of bars must stay even for the last bar to end at the top, where the gate track is taken
-FILTER_BARS = 32
-FILTER_CAPS = 4
+FILTER_BARS = 64
+FILTER_CAPS = 2
 
 
 def tail(lib, folder):
@@ -360,7 +360,7 @@ def tail(lib, folder):
         "tail_mirror": mos("n", 10, 1, 42),
         "tail_enable": mos("n", 10, 0.15, 20),
         "tail_fast": mos("nlvt", 4, 0.15, 1),
-        "tail_filter_cap": mos("n", 20, 9, 1),
+        "tail_filter_cap": mos("n", 20, 4, 1),
         "tail_filter_res": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 27.5}),
         "tail_mim": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
     }, folder)

@@ -4,10 +4,10 @@
 * reference diode, one twentieth of the tail
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* filter, 800 kohm against about 11 pF of gate (tail device and four mos capacitors)
-* corner near 18 kHz: at 100 kohm and 5.5 pF the resistor and the bias's noise at 1 MHz set the
-* tail's noise and the phase noise to -104 dBc/Hz, see the design notes
-* drawn as 32 series bars of 27.5 um
+* filter, 1.6 Mohm against about 5.5 pF of gate (tail device and two mos capacitors), corner near 18 kHz
+* at 100 kohm the resistor's and the bias's noise at 1 MHz set the phase noise to -104 dBc/Hz, and
+* longer mos capacitors settled too slowly through the bypass at ss, see the design notes
+* drawn as 64 series bars of 27.5 um
 xrfilt1 ref filt1 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xrfilt2 filt1 filt2 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xrfilt3 filt2 filt3 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
@@ -39,11 +39,41 @@ xrfilt28 filt27 filt28 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xrfilt29 filt28 filt29 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xrfilt30 filt29 filt30 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xrfilt31 filt30 filt31 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
-xrfilt32 filt31 gate vss sky130_fd_pr__res_high_po w=0.35 l=27.5
-xcfilt1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=9 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=9 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcfilt3 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=9 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcfilt4 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=9 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrfilt32 filt31 filt32 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt33 filt32 filt33 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt34 filt33 filt34 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt35 filt34 filt35 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt36 filt35 filt36 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt37 filt36 filt37 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt38 filt37 filt38 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt39 filt38 filt39 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt40 filt39 filt40 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt41 filt40 filt41 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt42 filt41 filt42 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt43 filt42 filt43 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt44 filt43 filt44 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt45 filt44 filt45 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt46 filt45 filt46 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt47 filt46 filt47 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt48 filt47 filt48 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt49 filt48 filt49 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt50 filt49 filt50 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt51 filt50 filt51 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt52 filt51 filt52 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt53 filt52 filt53 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt54 filt53 filt54 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt55 filt54 filt55 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt56 filt55 filt56 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt57 filt56 filt57 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt58 filt57 filt58 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt59 filt58 filt59 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt60 filt59 filt60 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt61 filt60 filt61 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt62 filt61 filt62 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt63 filt62 filt63 vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xrfilt64 filt63 gate vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xcfilt1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfilt2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fast bypass, shorts the filter resistor while the code moves
 * lvt, because its gate comes from the clamped rail and at ss its source sits near 0.72 V
