@@ -14,7 +14,7 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
         |   tail: EN switch in the drain, 1:20 mirror,       |
-        |         800 kohm filter, FAST bypass               |
+        |         1.6 Mohm filter, FAST bypass               |
         |                     | REF                          |
         |   tail_dac: 50 uA floor + 5 binary units <-- bias <-- IREF 10 uA
         |
@@ -117,12 +117,12 @@ The detector's and the threshold's followers must match, so the two cells are dr
 |---|---|---|---|---|---|
 | xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance 1.48, 1.76 and 1.29 times the coil's loss (tt, ss, ff) against 2, pending |
 | varactor | one bank of 46 fingers a side, mirrored about the centre, a 14.4 um MIM beyond each bank with its bottom plate crossed over on third metal | 94.1 x 30.5 um | 2873 um2 | 211 fF | small-signal capacitance ratio 1.44 at tt against 1.39, met |
-| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the four filter capacitors and the resistor's 32 bars in one row to the left | 233.3 x 34.7 um | 8088 um2 | 501 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
+| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the two filter capacitors and the resistor's 64 bars in one row to the left | 280.0 x 34.7 um | 9706 um2 | 531 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
 | threshold | four followers from the shared edge, then the clear switch and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2059 fF | VTH with the tail node at 0.4 V, 0.996, 0.857 and 0.947 V (tt, ss, ff) against 0.75 to 1.10 V, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit 3f96dc6, with the filter of 32 bars and four capacitors.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors.
 
 ![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 
