@@ -20,7 +20,8 @@ module cal_sar (
         HOLD
     } state_t;
 
-    localparam logic [2:0] BIT_WAIT    = 3'd6;
+    localparam logic [2:0] BIT_WAIT    = 3'd5;
+    localparam logic [2:0] STROBE_WAIT = 3'd1;
     localparam logic [2:0] SETTLE_WAIT = 3'd2;
     localparam logic [2:0] BYPASS_WAIT = 3'd4;
 
@@ -80,9 +81,13 @@ module cal_sar (
                     end
                 end
 
-                // cmp is taken on the edge that ends the strobe
+                // the strobe lasts two cycles and cmp is taken on the edge that
+                // ends it, because at ss the comparator decides up to 25 ns
+                // after its clock rises
                 SEARCH: begin
-                    if (cmp_clk) begin
+                    if (cmp_clk && wait_count != 3'd0) begin
+                        wait_count <= wait_count - 3'd1;
+                    end else if (cmp_clk) begin
                         cmp_clk <= 1'b0;
                         code    <= (cmp ? code : code & ~trial) | (trial >> 1);
                         trial   <= trial >> 1;
@@ -94,7 +99,8 @@ module cal_sar (
                             wait_count <= BIT_WAIT;
                         end
                     end else if (wait_count == 3'd0) begin
-                        cmp_clk <= 1'b1;
+                        cmp_clk    <= 1'b1;
+                        wait_count <= STROBE_WAIT;
                     end else begin
                         wait_count <= wait_count - 3'd1;
                     end

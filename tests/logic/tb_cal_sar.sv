@@ -176,7 +176,7 @@ module tb_cal_sar;
         end
 
         if (searching) begin
-            wanted = '{10, 18, 26, 34, 42};
+            wanted = '{9, 10, 17, 18, 25, 26, 33, 34, 41, 42};
             if (done_edge != DONE_EDGE)
                 fail($sformatf("%s: done at edge %0d, expected %0d", name, done_edge, DONE_EDGE));
             if (done_edge >= 0 && first_code != expected[4:0])
