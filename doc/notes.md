@@ -230,3 +230,7 @@ The first run of the model (`signoff sim signoff/vco.toml model` at tt_027C_1v80
 The filter is now 800 kohm (32 bars) against four MOS capacitors of 20/9, about 11 pF of gate with the tail device, a corner near 18 kHz. On the schematic tail the noise current at 1 MHz fell to 9.4e-21 A^2/Hz, near the tail device's own flicker noise (one-off `.noise` runs of the model's tail deck at tt with the tail as schematic). The bypass still shorts the filter while the code moves, and the gate's time constant through the reference diode stays near 11 ns at code 0.
 
 The first fix (32 bars against four MOS capacitors of 20/9, about 11 pF, corner near 18 kHz) estimated -115.3 dBc/Hz at tt and -115.1 at ss, but the calibration missed at ss in the clean-clone CI run on commit 7a0fa66: the search kept the first trial bit and set code 16 against a knee of 11, while the staircase still crossed at 11.9. At ss, -40 C and 1.62 V the tail gate sits only about 0.15 V above the threshold of the filter capacitors, whose 9 um channels then charge slowly, so with the bypass on the gate still crept up through the first bit's 180 ns (0.733 V 10 ns after the trial code, 0.783 V at 50 ns, 0.795 V at 110 ns) and DET crossed VTH only after the strobe. The filter now keeps the two capacitors of 20/4 that the search was closed with and takes its corner from the resistor alone, 64 bars or 1.6 Mohm, again near 18 kHz. On the schematic tail the noise current at 1 MHz is 1.12e-20 A^2/Hz against 9.4e-21 with the four long capacitors (one-off `.noise` runs of the model's tail deck at tt).
+
+## Comparator decisions after the sampling edge at ss
+
+After the tail filter changed, the calibration bench at ss searched code 16 against a knee of 11 (`signoff sim signoff/vco.toml calibration --corner ss_n40C_1v62` on commit e7e8b6e, whose staircase still crossed at 11.8). The logic kept the first trial bit although DET stood 90 mV above VTH at the strobe: the comparator's output fell 23 ns after the strobe's clock edge, 3 ns after the edge that ended the strobe and took cmp. A system run at ss of the earlier filter (same bench, tail as before) shows the same delay, 18.6 ns for trial code 8 and 24 ns for trial code 12, whose decision was taken late as well, so that search read the previous bit's decision at the third bit and ended on code 12 by chance. There the comparator's output had come up low from the operating point, so the first bit read right, while with the new filter it came up high. At ss, -40 C and 1.62 V the strongarm's input pair sits near its threshold with DET and VTH at 0.65 to 0.75 V, and the clock passes two RC poles and a buffer first. The logic now holds the strobe for two cycles and takes cmp on the edge that ends it, after five cycles of waiting instead of six, so a bit still takes 8 cycles and DONE still rises at cycle 43.
