@@ -60,6 +60,7 @@ With four leaves extracted and the threshold's multiplier at 1.23, the calibrati
 | `make flow` | takes the search logic through the stock OpenROAD flow into `build/flow/` |
 | `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
+| `python3 tools/model_plots.py build/signoff/vco` | redraws the model's plots in `doc/` from the model bench's curves of a whole sign-off run |
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
 
@@ -128,6 +129,24 @@ Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with t
 
 In `signoff/vco.toml` the six leaves have their layout keys, and their estimated loads are gone from `spice/wires.spice`. Magic's extraction (capacitance only) has one device a finger, which made every whole-VCO bench about three times slower, so `make layout` also writes each leaf's extraction with its parallel fingers merged into one device (`tools/merge_fingers.py`), and the whole-VCO benches simulate those netlists. The varactor is simulated finger by finger, because merged it lowered the amplitude at code 0 (see the design notes). The figures of the whole VCO under Results and Datasheet come from those netlists.
 
+## Model
+
+`model/` is a behavioural model of the VCO in Python and NumPy, one quantity a module, run as the command bench `model` at each corner (`python3 -m model`). It takes every parameter from block simulations that it makes itself at the bench's corner, through the corner's models and the cell netlists that `signoff` gives, so the drawn leaves are their extractions. It shares no result with another bench.
+
+| module | quantity | block runs |
+|---|---|---|
+| `pair.py`, `describing.py` | fundamental current of the cross-coupled pairs against differential amplitude at every code, as a conductance and a capacitance | xcp with tail, tail DAC, bias and threshold, driven by a floating sine at 2.5 GHz whose amplitude steps from 0.15 to 2.1 V, eight cycles a step; the filtered gate is held at the reference, where it settles |
+| `tank.py` | conductance and capacitance of varactors, fixed bank and tank loads against amplitude, common mode and VCTRL, and the coil's series R and L | varactor, wires, divider inputs and peak detector driven about three common modes at five VCTRL values; the coil by `.ac` |
+| `amplitude.py` | the amplitude at which the pairs' fundamental current meets the loss of tank and coil, and the frequency at which the coil resonates with pairs and tank, at every code; the knee code by the calibration bench's rule | none |
+| `sense.py` | DET and VTH against code, and the search run on them | detector driven by each code's swing in turn (40 ns a code), threshold swept against the tail node |
+| `isf.py` | impulse sensitivity of the tank (a differential charge) and of the tail node | the whole VCO forced to the searched code, 16 impulses into each node at 16 phases of one cycle in one run, and a second run at twice the charge |
+| `noise.py` | noise current densities at 1 MHz and at the carrier | `.noise` of the pair, varactor and coil at 16 phases of the swing, and of the tail with its filter, reference, DAC and bias, and of the threshold's sense network, into the tail node |
+| `phase_noise.py` | phase noise by the impulse-sensitivity expression | none |
+
+The phase noise follows Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (the section on the impulse sensitivity function). For each source the white term is the cycle mean of its density times the square of its node's sensitivity, and the flicker term is the square of the cycle mean of the sensitivity times the root of its flicker density, so flicker noise enters through the function's mean. The sum over sources, divided by 2(2 pi df)^2, is the phase noise at the offset df. The densities come from `.noise`, because ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so the result is an estimate, and the bench says so where it prints it. VCTRL is driven from a noiseless source.
+
+`model.amp_error_pct` compares the model's differential amplitude at its searched code with the amplitude of the whole VCO forced to that code, read from the impulse run in the 20 ns before its first impulse. The bench also prints the model's knee code, searched code, tuning ends and K_VCO, each source's white and flicker share, and the ratio of the phase shifts at twice the charge to those at the charge (`isf_linearity_tank`, `isf_linearity_tail`), which is near 2 when each impulse is small enough.
+
 ## Logic flow
 
 `flow/run.sh` (`make flow`) takes `rtl/cal_sar.sv` through the stock OpenROAD-flow-scripts flow for sky130hd, with the configuration and SDC in `flow/`. The stock Yosys script reads the SystemVerilog as it is. The SDC gives `clk` 50 MHz, leaves 4 ns (20% of the period) to the analog side at every input and output, and sets 5% early and late derates on cell and net delays. The flow repairs timing at the kit's ss_n40C_1v40 and ff_n40C_1v95 Liberty together (CORNERS = slow fast), with a hold margin of 0.1 ns. The `flow` bench then times the routed design on the flow's extracted SPEF in one OpenROAD session for each Liberty (`flow/timing.tcl`), and adds the detailed router's DRC count to the antenna violations of its last check.
@@ -162,9 +181,10 @@ The whole `signoff run` of the older design (three corners, the mismatch samples
 | `rtl/` | search logic and its `d_cosim` wrapper |
 | `flow/` | configuration, SDC and script of the stock OpenROAD flow for the logic, its timing script and report reader |
 | `benches/` | ngspice decks and the command benches that run them |
+| `model/` | the behavioural model (one quantity a module) and its block decks in `model/decks/`, run as the `model` bench |
 | `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress from the ngspice listing) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |
 | `layout/` | `core.py`, the gdstk script that places and wires the drawn leaves (`make layout`) |
-| `tools/` | gm/ID table generator (`make gmid`), the plot generator and the layout picture generator |
+| `tools/` | gm/ID table generator (`make gmid`), the plot generators of the datasheet and the layout picture generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table, corner record, design notes and the plots |
