@@ -82,12 +82,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="signoff output folder, e.g. build/signoff/vco")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--name", help="how the plots name the run, e.g. its commit")
     args = parser.parse_args()
     found = {corner: load(args.run, corner) for corner in CORNERS}
     out = Path(args.out)
-    tuning(args.run, found, out / "model_tuning.png")
-    phase_noise(args.run, found, out / "model_phase_noise.png")
-    sensitivity(args.run, found, out / "model_isf.png")
+    name = args.name or args.run
+    tuning(name, found, out / "model_tuning.png")
+    phase_noise(name, found, out / "model_phase_noise.png")
+    sensitivity(name, found, out / "model_isf.png")
 
 
 if __name__ == "__main__":

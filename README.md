@@ -29,27 +29,29 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from one `signoff run signoff/vco.toml` on the circuit of commit 289c3a0, with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The run shared the 8 cores with `make crossings`, so the calibration bench ran past its 30-minute limit at tt and ss. The model is not built, so its rows are not measured. The flow rows are from one `signoff sim signoff/vco.toml flow` on commit 2f3f785, which has no corner, so their figures stand in the tt column.
+The figures are from the whole `signoff run signoff/vco.toml` in the CI run on commit d4ef24e (`.ci/run` on a clean clone, alone on the 8 cores), with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
-| function_typical, function (`amp_v`) | at least 0.6 V | 1.161 V | | | met, 1.161 to 1.193 V over the corners |
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.158 V | 1.153 V | 1.188 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
-| supply_current (`idd_ma`) | at most 8 mA | 3.12 mA | | | met at tt, the only corner it bounds |
-| startup (`t90_ns`) | at most 200 ns | | 41.8 ns | | met, 25.3 to 41.8 ns |
-| tuning_low (`f_low_ghz`) | at most 2.38 GHz | | 2.343 GHz | | met, 2.235 to 2.343 GHz |
-| tuning_high (`f_high_ghz`) | at least 2.50 GHz | | 2.568 GHz | | met, 2.568 to 2.654 GHz |
-| calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 1 (knee 11, searched 12) | 1 (knee 14, searched 15) | met, tt and ss from the CI run on commit e79e95a (same circuit), where the knee margins were 0.75, 1.22 and 0.90 codes |
+| supply_current (`idd_ma`) | at most 8 mA | 3.11 mA | | | met at tt, the only corner it bounds |
+| startup (`t90_ns`) | at most 200 ns | 25.7 ns | 41.8 ns | 25.3 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.255 GHz | 2.341 GHz | 2.235 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.617 GHz | 2.573 GHz | 2.654 GHz | met |
+| calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 0 (knee 11, searched 11) | 1 (knee 14, searched 15) | met, knee margins 0.75, 1.21 and 0.90 codes |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.73 mV | | | met |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | | | 1.9928 V | missed, pending |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured | 1.831 V | 1.9928 V | missed at ff, pending; the search run at tt ended without FAST falling (design notes) |
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
+| phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | met |
+| phase_noise_stretch | at most -118 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | stretch, met at ff only, gates nothing |
+| model_agreement (`amp_error_pct`) | at most 5% | 2.33% | 2.53% | 2.81% | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
-| phase_noise, phase_noise_stretch, model_agreement | -112 dBc/Hz, -118 dBc/Hz, 5% | | | | not built (model) |
-| flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 10.112 ns, 11.66 ns | | | met, slow and fast Liberty, routed and extracted |
-| flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.314 ns, 0.232 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 10.106 ns, 11.66 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.338 ns, 0.235 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
-With four leaves extracted and the threshold's multiplier at 1.23, the calibration bench alone gave knee and searched code 13 and 13 at tt, 11 and 12 at ss, and 14 and 15 at ff. The knee margins at all seven corners, the crossing runs and the runs with IREF 10% low and high are in the corner record (`doc/corners.md`, Corners and crossings). Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
+The planted faults (`logic_keeps_wrong_bit`, `startup_floor_width` and `tail_filter_tap`, the last failing the phase-noise row from the rebuilt layout) were all caught in that run, and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. The knee margins at all seven corners, the crossing runs and the runs with IREF 10% low and high are in the corner record (`doc/corners.md`, Corners and crossings); they were made before the tail filter and the strobe changed and were not repeated. Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
 ## Commands
 
@@ -88,25 +90,7 @@ VTH comes from a resistive divider between VDD and the tank's common mode, sense
 
 ## Datasheet
 
-From the run named under Results (six leaves extracted, the others schematic).
-
-| quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | bench |
-|---|---|---|---|---|
-| searched code at VCTRL 0.9 V | 12 | 12 | 15 | system |
-| differential peak after the search | 1.161 V | 1.193 V | 1.190 V | system |
-| supply current after the search | 3.12 mA | 2.86 mA | 3.94 mA | system |
-| tuning range at the searched code, VCTRL 0.2 to 1.6 V | 2.255 to 2.617 GHz | 2.343 to 2.568 GHz | 2.235 to 2.654 GHz | tuning |
-| mean K_VCO over VCTRL 0.2 to 1.6 V | 259 MHz/V | 161 MHz/V | 299 MHz/V | tuning |
-| start-up to 90% at code 0, from EN | 25.7 ns | 41.8 ns | 25.3 ns | startup |
-| differential peak at code 0 | 0.433 V | 0.403 V | 0.281 V | startup |
-| tail gate change 150 ns after EN | 0.36 mV | 0.18 mV | -0.13 mV | startup |
-| largest oxide voltage, code 31 and search | 1.905 V | 1.831 V | 1.993 V | stress |
-| comparator offset, sigma of 30 samples | 3.73 mV | | | comparator |
-| detection-chain decision point, sigma of 30 samples | 0.248 code | | | chain |
-
-The comparator offset above is from the run named under Results. Phase noise is not given, because the model that estimates it is not built. The plot below was made by `tools/plots.py` from the calibration staircases of an older schematic run on commit 4f31cc4, before the threshold was moved onto the tail node, and was not made again.
-
-![Amplitude and DET minus VTH against code at the three corners](doc/staircase.png)
+The datasheet is `doc/datasheet.md`: operating conditions, the performance at the three corners, the phase-noise estimate with its shares, the tuning curve, and the plots, each naming its run.
 
 ## Layout
 
@@ -151,7 +135,7 @@ The phase noise follows Hajimiri and Lee, "A general theory of phase noise in el
 
 `flow/run.sh` (`make flow`) takes `rtl/cal_sar.sv` through the stock OpenROAD-flow-scripts flow for sky130hd, with the configuration and SDC in `flow/`. The stock Yosys script reads the SystemVerilog as it is. The SDC gives `clk` 50 MHz, leaves 4 ns (20% of the period) to the analog side at every input and output, and sets 5% early and late derates on cell and net delays. The flow repairs timing at the kit's ss_n40C_1v40 and ff_n40C_1v95 Liberty together (CORNERS = slow fast), with a hold margin of 0.1 ns. The `flow` bench then times the routed design on the flow's extracted SPEF in one OpenROAD session for each Liberty (`flow/timing.tcl`), and adds the detailed router's DRC count to the antenna violations of its last check.
 
-In the run named under Results the routed block is 60 x 60 um with a 48.76 x 48.96 um core, and holds 136 cells, 30 of them taps, at 49% utilization. The worst setup path at both corners is the combinational one from `en` to `fast`, and the worst hold path is the second stage of the `cal_en` synchronizer.
+In the run named under Results the routed block is 60 x 60 um with a 48.76 x 48.96 um core, and holds 149 cells, 30 of them taps, at 54% utilization. In the flow's first run (`signoff sim signoff/vco.toml flow` on commit 2f3f785, before the strobe became two cycles) the worst setup path at both corners was the combinational one from `en` to `fast`, and the worst hold path the second stage of the `cal_en` synchronizer; the paths of the run named under Results were not read.
 
 ## CPU time of the benches
 
@@ -168,8 +152,9 @@ The system, start-up, tuning, calibration and stress rows are from the runs on c
 | tracking | 30 mismatch samples | 200 s | 501 s |
 | logic | Icarus, both testbenches | 2.2 s | 1.3 s |
 | flow | the stock flow, then one timing session at each Liberty corner | 93 s | 111 s |
+| model | 2 pair runs of 16 codes, 2 tank runs, 1 detector and threshold run, then 2 whole-VCO impulse runs of 448 ns and 2 `.noise` runs side by side | 226 s | 492 s |
 
-These times are from the schematic. The whole `signoff run signoff/vco.toml` on commit 289c3a0, with the leaves extracted and merged as above, spent 2921 s of wall time in its spec group while `make crossings` ran beside it at a load near 26 on the 8 cores, so its bench times are not given here. The whole `.ci/run` on a clean clone of commit e79e95a, alone on the 8 cores, took 26 minutes of wall time and 186 minutes of CPU time, of which the whole-VCO sign-off's spec group took 1397 s of wall time and its two faults 96 s.
+These times are from the schematic, except the model's, which is from `signoff sim signoff/vco.toml model --corner tt_027C_1v80` on commit 32b3d17 with the six leaves extracted, alone on the 8 cores but for one helper's runs, and counts signoff's own preparation; its two impulse runs took 255 s of CPU time together. The whole `.ci/run` on a clean clone of commit d4ef24e, alone on the 8 cores, took 32.7 minutes of wall time and 220 minutes of CPU time, of which the whole-VCO sign-off's spec group took 1427 s of wall time and its three faults 471 s, over the 30 minutes that CI aims at because the model runs at three corners and again under its fault.
 
 The whole `signoff run` of the older design (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time. It was not repeated on the present design.
 

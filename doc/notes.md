@@ -234,3 +234,7 @@ The first fix (32 bars against four MOS capacitors of 20/9, about 11 pF, corner 
 ## Comparator decisions after the sampling edge at ss
 
 After the tail filter changed, the calibration bench at ss searched code 16 against a knee of 11 (`signoff sim signoff/vco.toml calibration --corner ss_n40C_1v62` on commit e7e8b6e, whose staircase still crossed at 11.8). The logic kept the first trial bit although DET stood 90 mV above VTH at the strobe: the comparator's output fell 23 ns after the strobe's clock edge, 3 ns after the edge that ended the strobe and took cmp. A system run at ss of the earlier filter (same bench, tail as before) shows the same delay, 18.6 ns for trial code 8 and 24 ns for trial code 12, whose decision was taken late as well, so that search read the previous bit's decision at the third bit and ended on code 12 by chance. There the comparator's output had come up low from the operating point, so the first bit read right, while with the new filter it came up high. At ss, -40 C and 1.62 V the strongarm's input pair sits near its threshold with DET and VTH at 0.65 to 0.75 V, and the clock passes two RC poles and a buffer first. The logic now holds the strobe for two cycles and takes cmp on the edge that ends it, after five cycles of waiting instead of six, so a bit still takes 8 cycles and DONE still rises at cycle 43.
+
+## FAST that never rose in one cosimulated search
+
+In the CI run on commit d4ef24e the stress bench's search at tt_027C_1v80 ended without a value: the logic stepped through its search and raised DONE at 910 ns, but FAST stayed low from EN to the end of the run, so the tail gate stayed near its code-0 level (0.735 V) through the filter, every trial read DET far below VTH, the search ended on code 16, and the bench's measure of FAST's fall failed. The system and calibration benches of the same run at tt, and `signoff sim signoff/vco.toml stress --corner tt_027C_1v80` on the same circuit run alone afterwards (1.9053 V), raised FAST at EN as the logic's `fast = en & ~fast_off` says. FAST is the only output of the logic that follows an input without a clock edge, so the suspicion is that the cosimulation bridge missed that one update under a heavily loaded machine, but no log of ngspice or Icarus shows it and the cause was not found. The run is recorded here and under the oxide row of the pending list.
