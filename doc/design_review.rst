@@ -116,4 +116,4 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - Phase noise: the tail node's impulse sensitivity is almost all mean (1.33e11 rad/C mean, 1.36e11 rms), so noise of the tail current at 1 MHz goes straight into frequency, and the 100 kohm filter against 5.5 pF (corner near 290 kHz) passed the resistor's and the bias's noise. The model estimated -104.4 dBc/Hz at tt against -112.
      - serious
      - The filter is 1.6 Mohm in 64 bars against the two MOS capacitors of 20/4, about 5.5 pF with the tail device, a corner near 18 kHz. The bypass still shorts it while the code moves, so the search is unchanged. A first form with four capacitors of 20/9 settled too slowly through the bypass at ss and missed calibration there (design notes). The tail is redrawn with the new filter.
-     - Model bench, every corner (phase_noise row), and the planted fault ``tail_filter_tap`` (the gate taken from the second bar), which must fail that row. At tt the estimate is -115.3 dBc/Hz on the extracted core.
+     - Model bench, every corner (phase_noise row), and the planted fault ``tail_filter_tap`` (the gate taken from the second bar), which must fail that row. In the CI run on commit d4ef24e the estimate was -115.1 dBc/Hz at tt and ss and -124.1 dBc/Hz at ff on the extracted core, and the fault was caught.
