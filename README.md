@@ -41,7 +41,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in the CI run on c
 | tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.617 GHz | 2.573 GHz | 2.654 GHz | met |
 | calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 0 (knee 11, searched 11) | 1 (knee 14, searched 15) | met, knee margins 0.75, 1.21 and 0.90 codes |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.73 mV | | | met |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured | 1.831 V | 1.9928 V | missed at ff, pending; the search run at tt ended without FAST falling (design notes) |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured (1.9053 V in `signoff sim` of the bench alone) | 1.831 V | 1.9928 V | missed at ff, pending; in the whole run FAST never rose in the search at tt (design notes) |
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
 | phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | met |
 | phase_noise_stretch | at most -118 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | stretch, met at ff only, gates nothing |

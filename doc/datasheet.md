@@ -31,7 +31,7 @@ The transistor figures are from the whole sign-off run in the CI run on commit d
 | model's amplitude against the transistors' | 2.3% | 2.5% | 2.8% | 5% | model and transistors |
 | comparator offset, sigma of 30 samples | 3.73 mV | | | 4 mV | transistors, comparator |
 | detection-chain decision point, sigma of 30 samples | 0.248 code | | | 0.3 code | transistors, chain |
-| largest oxide voltage, code 31 and a search | not measured | 1.831 V | 1.993 V | 1.98 V | transistors, stress |
+| largest oxide voltage, code 31 and a search | not measured (1.905 V alone) | 1.831 V | 1.993 V | 1.98 V | transistors, stress |
 
 The oxide figure is missed at ff and is pending, and the stress bench's search at tt did not finish its measurement in that run (design notes). The stretch figure of -118 dBc/Hz is met at ff only.
 

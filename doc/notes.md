@@ -237,4 +237,4 @@ After the tail filter changed, the calibration bench at ss searched code 16 agai
 
 ## FAST that never rose in one cosimulated search
 
-In the CI run on commit d4ef24e the stress bench's search at tt_027C_1v80 ended without a value: the logic stepped through its search and raised DONE at 910 ns, but FAST stayed low from EN to the end of the run, so the tail gate stayed near its code-0 level (0.735 V) through the filter, every trial read DET far below VTH, the search ended on code 16, and the bench's measure of FAST's fall failed. The system and calibration benches of the same run at tt, and `signoff sim signoff/vco.toml stress --corner tt_027C_1v80` on the same circuit run alone afterwards (1.9053 V), raised FAST at EN as the logic's `fast = en & ~fast_off` says. FAST is the only output of the logic that follows an input without a clock edge, so the suspicion is that the cosimulation bridge missed that one update under a heavily loaded machine, but no log of ngspice or Icarus shows it and the cause was not found. The run is recorded here and under the oxide row of the pending list.
+In the CI run on commit d4ef24e the stress bench's search at tt_027C_1v80 ended without a value: the logic stepped through its search and raised DONE at 910 ns, but FAST stayed low from EN to the end of the run, so the tail gate stayed near its code-0 level (0.735 V) through the filter, every trial read DET far below VTH, the search ended on code 16, and the bench's measure of FAST's fall failed. The system and calibration benches of the same run at tt, and `signoff sim signoff/vco.toml stress --corner tt_027C_1v80` on the same circuit run alone afterwards (1.9053 V), raised FAST at EN as the logic's `fast = en & ~fast_off` says. The next clean-clone CI run, on commit f9a4579, failed the same way at the same place. Its deck, corner header, cell netlist and logic build match those of the run alone except for their paths (compared with diff; the two Icarus builds differ only in pointers), so the difference lies in how the run is made, a whole `signoff run` with the other benches beside it against one bench alone. FAST is the only output of the logic that follows an input without a clock edge, so the suspicion is that the cosimulation bridge misses that update when the machine is loaded, but no log of ngspice or Icarus shows it and the cause was not found. The missing value is recorded here and under the oxide row of the pending list.
