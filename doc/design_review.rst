@@ -61,7 +61,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - FAST settling against filter noise. At code 0 the reference diode's conductance limits the gate node, and a resistor quiet enough at 1 MHz is several megohm.
      - minor
      - The filter is 100 kohm against about 5.5 pF of gate, a corner near 290 kHz, above the plan's 100 kHz. The FAST switch shorts the resistor during the search. An operating point at 156 uA of reference current gives 1.7 mS for the reference diode, so the FAST time constant is about 3 ns there. The filter noise against the tail's own is open until the model's ``.noise`` runs.
-     - Not run yet (model).
+     - Model bench, every corner: the filter's noise set the phase noise to -104.4 dBc/Hz at tt, so the filter was changed (R8).
    * - S1
      - The searched code depends on VCTRL during the search. The tank's parallel resistance follows frequency squared, so the knee current moves with VCTRL, and the loop filter can hold VCTRL anywhere in its range at enable.
      - serious

@@ -227,7 +227,7 @@ The impulses of a train are spaced by a whole number of periods plus a fraction 
 
 The first run of the model (`signoff sim signoff/vco.toml model` at tt_027C_1v80 on commit 32b3d17, the six drawn leaves extracted) estimated -104.4 dBc/Hz at 1 MHz against the specification's -112. The flicker share of the tail alone was -104.5 dBc/Hz, and every other share was under -125. The tail node's impulse sensitivity is almost all mean (1.33e11 rad/C mean against 1.36e11 rms), so a slow change of the tail current moves the frequency, by about 21 MHz/mA, which agrees with the 26 MHz/mA that the model's own frequency falls between codes 12 and 13. The noise current into the tail node at 1 MHz was 1.58e-19 A^2/Hz, of which the four filter bars made about 57% and the bias's diode and mirror, reaching the gate through the DAC and the reference, about 35%. The filter of 100 kohm against about 5.5 pF had its corner near 290 kHz, so it cut them only about 13 times at 1 MHz, where the plan had asked for a corner of 100 kHz or lower.
 
-The filter is now 800 kohm (32 bars) against four MOS capacitors of 20/9, about 11 pF of gate with the tail device, a corner near 18 kHz. On the schematic tail the noise current at 1 MHz fell to 9.4e-21 A^2/Hz, near the tail device's own flicker noise (one-off `.noise` runs of the model's tail deck at tt with the tail as schematic). The bypass still shorts the filter while the code moves, and the gate's time constant through the reference diode stays near 11 ns at code 0.
+The first fix made the filter 800 kohm (32 bars) against four MOS capacitors of 20/9, about 11 pF of gate with the tail device, a corner near 18 kHz. On the schematic tail the noise current at 1 MHz fell to 9.4e-21 A^2/Hz, near the tail device's own flicker noise (one-off `.noise` runs of the model's tail deck at tt with the tail as schematic). The bypass still shorts the filter while the code moves, and the gate's time constant through the reference diode stays near 11 ns at code 0.
 
 The first fix (32 bars against four MOS capacitors of 20/9, about 11 pF, corner near 18 kHz) estimated -115.3 dBc/Hz at tt and -115.1 at ss, but the calibration missed at ss in the clean-clone CI run on commit 7a0fa66: the search kept the first trial bit and set code 16 against a knee of 11, while the staircase still crossed at 11.9. At ss, -40 C and 1.62 V the tail gate sits only about 0.15 V above the threshold of the filter capacitors, whose 9 um channels then charge slowly, so with the bypass on the gate still crept up through the first bit's 180 ns (0.733 V 10 ns after the trial code, 0.783 V at 50 ns, 0.795 V at 110 ns) and DET crossed VTH only after the strobe. The filter now keeps the two capacitors of 20/4 that the search was closed with and takes its corner from the resistor alone, 64 bars or 1.6 Mohm, again near 18 kHz. On the schematic tail the noise current at 1 MHz is 1.12e-20 A^2/Hz against 9.4e-21 with the four long capacitors (one-off `.noise` runs of the model's tail deck at tt).
 
