@@ -41,11 +41,11 @@ The figures are from the whole `signoff run signoff/vco.toml` in the CI run on c
 | tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.617 GHz | 2.573 GHz | 2.654 GHz | met |
 | calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 0 (knee 11, searched 11) | 1 (knee 14, searched 15) | met, knee margins 0.75, 1.21 and 0.90 codes |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.73 mV | | | met |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured (1.9053 V in `signoff sim` of the bench alone) | 1.831 V | 1.9928 V | missed at ff, pending; in the whole run FAST never rose in the search at tt (design notes) |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured (1.9053 V in `signoff sim` of the bench alone on the same circuit) | 1.831 V | 1.9928 V | missed at ff, pending; in the whole run FAST never rose in the search at tt (design notes) |
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
 | phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | met |
 | phase_noise_stretch | at most -118 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | stretch, met at ff only, gates nothing |
-| model_agreement (`amp_error_pct`) | at most 5% | 2.33% | 2.53% | 2.81% | met |
+| model_agreement (`amp_error_pct`) | at most 5% | 2.33% | 2.53% | 2.81% | met, at the model's searched code (12, 11, 14), which at ff is one under the transistors' 15 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
 | flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 10.106 ns, 11.66 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.338 ns, 0.235 ns | | | met, slow and fast Liberty, routed and extracted |
@@ -129,7 +129,7 @@ In `signoff/vco.toml` the six leaves have their layout keys, and their estimated
 
 The phase noise follows Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (the section on the impulse sensitivity function). For each source the white term is the cycle mean of its density times the square of its node's sensitivity, and the flicker term is the square of the cycle mean of the sensitivity times the root of its flicker density, so flicker noise enters through the function's mean. The sum over sources, divided by 2(2 pi df)^2, is the phase noise at the offset df. The densities come from `.noise`, because ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so the result is an estimate, and the bench says so where it prints it. VCTRL is driven from a noiseless source.
 
-`model.amp_error_pct` compares the model's differential amplitude at its searched code with the amplitude of the whole VCO forced to that code, read from the impulse run in the 20 ns before its first impulse. The bench also prints the model's knee code, searched code, tuning ends and K_VCO, each source's white and flicker share, and the ratio of the phase shifts at twice the charge to those at the charge (`isf_linearity_tank`, `isf_linearity_tail`), which is near 2 when each impulse is small enough.
+`model.amp_error_pct` compares the model's differential amplitude at its own searched code, not the transistors' searched code, with the amplitude of the whole VCO forced to that code, read from the impulse run in the 20 ns before its first impulse. The bench also prints the model's knee code, searched code, tuning ends and K_VCO, each source's white and flicker share, and the ratio of the phase shifts at twice the charge to those at the charge (`isf_linearity_tank`, `isf_linearity_tail`), which is near 2 when each impulse is small enough.
 
 ## Logic flow
 

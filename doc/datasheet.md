@@ -31,9 +31,9 @@ The transistor figures are from the whole sign-off run in the CI run on commit d
 | model's amplitude against the transistors' | 2.3% | 2.5% | 2.8% | 5% | model and transistors |
 | comparator offset, sigma of 30 samples | 3.73 mV | | | 4 mV | transistors, comparator |
 | detection-chain decision point, sigma of 30 samples | 0.248 code | | | 0.3 code | transistors, chain |
-| largest oxide voltage, code 31 and a search | not measured (1.905 V alone) | 1.831 V | 1.993 V | 1.98 V | transistors, stress |
+| largest oxide voltage, code 31 and a search | not measured (1.905 V in the bench run alone) | 1.831 V | 1.993 V | 1.98 V | transistors, stress |
 
-The oxide figure is missed at ff and is pending, and the stress bench's search at tt did not finish its measurement in that run (design notes). The stretch figure of -118 dBc/Hz is met at ff only.
+The oxide figure is missed at ff and is pending. In that run the stress bench's search at tt ended without FAST rising and gave no value; the 1.905 V in its cell is from `signoff sim signoff/vco.toml stress --corner tt_027C_1v80` on the same circuit, run alone (design notes). The model's amplitude is compared at the model's own searched code, which is the transistors' searched code at tt and ss and one code below it at ff (14 against 15). The stretch figure of -118 dBc/Hz is met at ff only.
 
 ## Phase noise
 
@@ -71,6 +71,6 @@ The search keeps the tail current at the knee of amplitude against current. The 
 
 ## Layout
 
-The drawn core holds xcp (409 um2), varactor (2873 um2), tail (9706 um2), comparator (2261 um2), peak detector (1517 um2) and threshold (15579 um2), and passes DRC and LVS. The coil, the tail DAC, the bias and the interface cells are not drawn.
+The drawn core holds xcp (409 um2), varactor (2873 um2), tail (9706 um2), comparator (2261 um2), peak detector (1517 um2) and threshold (15579 um2), and passes DRC and LVS. The areas are from the leaves' own `signoff run`s named in the README's layout section. The coil, the tail DAC, the bias and the interface cells are not drawn.
 
 ![The six drawn leaves](core_layout.png)

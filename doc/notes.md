@@ -238,3 +238,7 @@ After the tail filter changed, the calibration bench at ss searched code 16 agai
 ## FAST that never rose in one cosimulated search
 
 In the CI run on commit d4ef24e the stress bench's search at tt_027C_1v80 ended without a value: the logic stepped through its search and raised DONE at 910 ns, but FAST stayed low from EN to the end of the run, so the tail gate stayed near its code-0 level (0.735 V) through the filter, every trial read DET far below VTH, the search ended on code 16, and the bench's measure of FAST's fall failed. The system and calibration benches of the same run at tt, and `signoff sim signoff/vco.toml stress --corner tt_027C_1v80` on the same circuit run alone afterwards (1.9053 V), raised FAST at EN as the logic's `fast = en & ~fast_off` says. The next clean-clone CI run, on commit f9a4579, failed the same way at the same place. Its deck, corner header, cell netlist and logic build match those of the run alone except for their paths (compared with diff; the two Icarus builds differ only in pointers), so the difference lies in how the run is made, a whole `signoff run` with the other benches beside it against one bench alone. FAST is the only output of the logic that follows an input without a clock edge, so the suspicion is that the cosimulation bridge misses that update when the machine is loaded, but no log of ngspice or Icarus shows it and the cause was not found. The missing value is recorded here and under the oxide row of the pending list.
+
+## Model amplitude high from a drifting gate
+
+The first model runs put the amplitude 6.3% above the transistors' at tt (1.236 against 1.163 V at code 12) and 14.7% above at ss, where the model also searched code 8 against the transistors' knee of 11 (trial runs with `signoff sim signoff/vco.toml model` before commit d0b7f0b, and a forced whole-VCO run at code 12). In the pairs' driven run the tail current at the same amplitude was 6% above the whole VCO's, because each amplitude step moved the tail device's drain and coupled onto its filtered gate, which the filter lets leak off only over microseconds: the gate rose 6 mV at tt and 9 mV at ss above the reference within the 40 ns run. Bypassing the filter was not enough at ss, where the bypass switch is weak. The pairs' run now holds the gate at the reference through an ideal follower, since no dc current flows in the filter and the settled gate sits there, and the error fell to 2.3, 2.5 and 2.8% at the three corners.
