@@ -1,4 +1,5 @@
-"""Largest oxide voltage of every 1.8 V device of the vco, at code 31 at both VCTRL ends and over a search."""
+"""Largest oxide voltage of every 1.8 V device of the vco, at code 31 at both VCTRL ends and over a search
+at the VCTRL that tunes the channel."""
 
 import re
 import sys
@@ -23,7 +24,7 @@ RUNS = {
     "stress_search": ("system.sp", 1.42e-6, [], "save outp outn done", "wrdata system.txt"),
 }
 LABELS = {"stress_low": "VCTRL 0.2 V, code 31", "stress_high": "VCTRL 1.6 V, code 31",
-          "stress_search": "VCTRL 0.9 V, search"}
+          "stress_search": "channel's VCTRL, search"}
 
 
 def listing_deck(text):
@@ -48,6 +49,10 @@ def devices_of(name, text, env):
 
 
 env = vcodeck.environment()
+band = vcodeck.band_vctrl(env)
+print(f"vctrl_band_v = {band:.6g}")
+RUNS["stress_search"] = ("system.sp", 1.42e-6, [("vctrl_dc=0.9", f"vctrl_dc={band:.4f}")], "save outp outn done",
+                         "wrdata system.txt")
 texts = {deck: vcodeck.assemble(BENCH / deck, env) for deck in ("forced.sp", "system.sp")}
 devices = {deck: devices_of(Path(deck).stem, text, env) for deck, text in texts.items()}
 if [device.name for device in devices["forced.sp"]] != [device.name for device in devices["system.sp"]]:

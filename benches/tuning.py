@@ -1,4 +1,5 @@
-"""Frequency at both VCTRL ends, at the code that the search logic sets at VCTRL 0.9 V."""
+"""Frequency at both VCTRL ends, at the code that the search logic sets with VCTRL held where the
+loop puts the channel."""
 
 import argparse
 import sys
@@ -18,8 +19,11 @@ WINDOW = (300e-9, 400e-9)
 
 
 def search(env):
-    """Code that the logic sets at VCTRL 0.9 V, from one system run."""
-    process = vcodeck.run("search", vcodeck.assemble(BENCH / "system.sp", env), env)
+    """Code that the logic sets at the channel's VCTRL, from one system run."""
+    vctrl = vcodeck.band_vctrl(env)
+    print(f"vctrl_band_v = {vctrl:.6g}")
+    process = vcodeck.run("search", vcodeck.assemble(BENCH / "system.sp", env), env,
+                          [("vctrl_dc=0.9", f"vctrl_dc={vctrl:.4f}")])
     found, _ = vcodeck.figures("search", process, env)
     if "code" not in found:
         raise SystemExit("tuning: the search run printed no code")

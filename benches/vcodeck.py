@@ -98,3 +98,60 @@ def current_lines(name, vectors):
     source and drain, so every term is added."""
     saves = [f"save {vector}" for vector in vectors]
     return saves, [f"let {name} = 0"] + [f"let {name} = {name} + {vector}" for vector in vectors]
+
+
+# the loop's part: the VCTRL that tunes the channel at code 16, the search's first trial
+BAND_CODE = "bit0=0 bit1=0 bit2=0 bit3=0 bit4=1"
+BAND_FIRST = (0.35, 0.75)
+BAND_RUN = "tran 10p 160n 0 10p"
+BAND_WINDOW = (100e-9, 160e-9)
+
+
+def band_target(env=None):
+    """Channel frequency in Hz, 2.440 GHz unless the run sets f_band_ghz."""
+    text = os.environ.get("SIGNOFF_F_BAND_GHZ", "2.44")
+    try:
+        return float(text) * 1e9
+    except ValueError:
+        raise SystemExit(f"f_band_ghz {text!r} is not a frequency in GHz")
+
+
+def band_vctrl(env, name="band"):
+    """Two short forced runs, the level interpolated between them, then one more run there and the
+    parabola through all three. Prints each run's frequency and returns the VCTRL."""
+    sys.path.insert(0, str(ROOT))
+    from vcolib import MeasureError, wrdata
+    from vcolib.band import level
+    from vcolib.waves import differential, frequency, window
+
+    target = band_target(env)
+    text = assemble(ROOT / "benches" / "forced.sp", env)
+
+    def start(index, vctrl):
+        changes = [("vctrl_dc=0.9", f"vctrl_dc={vctrl:.4f}"), ("bit0=1 bit1=1 bit2=1 bit3=1 bit4=1", BAND_CODE),
+                   ("tran 10p 400n 0 10p", BAND_RUN)]
+        return run(f"{name}{index}", text, env, changes)
+
+    def hertz(index, process):
+        _, folder = figures(f"{name}{index}", process, env)
+        try:
+            data = wrdata.read(folder / "forced.txt", ["v(outp)", "v(outn)"])
+            found = frequency(*window(*differential(data), *BAND_WINDOW))
+        except MeasureError as error:
+            raise SystemExit(f"{name}{index}: {error}")
+        return found
+
+    points = []
+    processes = [start(index, vctrl) for index, vctrl in enumerate(BAND_FIRST)]
+    for index, (vctrl, process) in enumerate(zip(BAND_FIRST, processes)):
+        points.append((vctrl, hertz(index, process)))
+    try:
+        guess = level(points, target)
+        points.append((guess, hertz(2, start(2, guess))))
+        found = level(points, target)
+    except MeasureError as error:
+        raise SystemExit(f"{name}: {error}")
+    for vctrl, value in points:
+        print(f"{name}: code 16, VCTRL {vctrl:.4f} V, {value / 1e9:.4f} GHz")
+    print(f"{name}: {target / 1e9:.4f} GHz at VCTRL {found:.4f} V")
+    return found

@@ -1,16 +1,18 @@
-cross-coupled pairs, negative conductance at the floor current
+cross-coupled pairs, negative conductance at the floor current less the threshold's share
 .include spice/xcp.spice
 
-* the coil's own series loss as a parallel conductance at 2.44 GHz
-.param fosc=2.44g lcoil=2n rcoil=3.07
+* the coil's own series loss as a parallel conductance at the bottom of the covered range,
+* where the loss is largest
+.param fosc=2.38g lcoil=2n rcoil=3.07
 .param qcoil={2*3.14159265*fosc*lcoil/rcoil}
 .csparam gtank={1/(rcoil*(1+qcoil*qcoil))}
 .csparam fosc={fosc}
 
 vsupply vdd 0 {vdd}
 
-* floor current of the tail, 1 mA
-itail tail 0 1m
+* what the pairs get at code 0: the floor's lowest, 0.96 mA, less the 0.12 mA that the
+* threshold's replica returns into the tail node
+itail tail 0 0.85m
 
 * large chokes hold the tank nodes together at dc and leave them free at the test frequency
 lcmp outp cm 1

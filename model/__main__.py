@@ -9,8 +9,10 @@ import numpy as np
 from model import CODES, MeasureError, amplitude, figure, isf, noise, pair, phase_noise, sense, tank, vcodeck
 from vcolib import knee
 
-VCTRL = 0.9
 ENDS = (0.2, 1.6)
+
+# the search's first trial, at which the benches find the channel's VCTRL
+BAND_CODE = 16
 
 
 def main():
@@ -24,8 +26,11 @@ def main():
     tk = tank.finish(env, tank_runs)
     print(f"model: coil {tk.coil.resistance:.3f} ohm, {tk.coil.inductance * 1e9:.4f} nH")
 
-    # amplitude at every code and the knee against tail current
-    operating = [amplitude.solve(code, tk, VCTRL) for code in codes]
+    # VCTRL where the loop holds the channel, then amplitude at every code and the knee there
+    target = vcodeck.band_target()
+    vctrl = amplitude.band_level(codes[BAND_CODE], tk, target)
+    print(f"model: {target / 1e9:.4f} GHz at code {BAND_CODE} with VCTRL {vctrl:.4f} V")
+    operating = [amplitude.solve(code, tk, vctrl) for code in codes]
     print("model: code, amplitude V, frequency GHz, common mode V, tail node V, tail current mA")
     for op in operating:
         print(f"model: {op.code:2d} {op.amplitude:.4f} {op.frequency / 1e9:.4f} {op.vcm:.4f} "
@@ -41,11 +46,11 @@ def main():
     op = operating[searched]
 
     # tuning at the searched code
-    hertz = [amplitude.solve(codes[searched], tk, vctrl).frequency for vctrl in ENDS]
+    hertz = [amplitude.solve(codes[searched], tk, end).frequency for end in ENDS]
 
     # noise of the blocks at the searched code, and the whole vco forced to it with impulses injected
-    noise_runs = noise.start(env, noise.OperatingPoint(searched, op.vcm, op.amplitude, op.vtail, op.frequency, VCTRL))
-    first, second = isf.pair(env, searched, 1 / op.frequency)
+    noise_runs = noise.start(env, noise.OperatingPoint(searched, op.vcm, op.amplitude, op.vtail, op.frequency, vctrl))
+    first, second = isf.pair(env, searched, 1 / op.frequency, vctrl=vctrl)
     sources = noise.densities(env, noise_runs)
     for node, found in isf.linearity(first, second).items():
         print(f"model: impulses at twice the charge shift the {node} node's phase {found.ratio:.3f} times as "
@@ -65,11 +70,12 @@ def main():
     offsets = np.logspace(5, 7, 21)
     curves = {
         "corner": env["SIGNOFF_CORNER"], "searched_code": searched, "knee_code": knee_code,
+        "vctrl_band": vctrl, "band_hz": target,
         "codes": {name: [getattr(point, name) for point in operating]
                   for name in ("amplitude", "tail_current", "vtail", "vcm", "frequency")},
         "det": list(det), "vth": list(vth),
         "tuning": {"vctrl": list(tuning),
-                   "hertz": [amplitude.solve(codes[searched], tk, vctrl).frequency for vctrl in tuning]},
+                   "hertz": [amplitude.solve(codes[searched], tk, level).frequency for level in tuning]},
         "isf": {node: {"phase": list(found.phase), "h": list(found.h)} for node, found in first.nodes.items()},
         "phase_noise": {"offset": list(offsets),
                         "dbc": [phase_noise.estimate(first.nodes, sources, offset)[0] for offset in offsets]},
@@ -77,6 +83,7 @@ def main():
     }
     Path(env["SIGNOFF_DIR"], "model.json").write_text(json.dumps(curves, indent=1, default=float))
 
+    figure("vctrl_band_v", vctrl)
     figure("knee_code", knee_code)
     figure("searched_code", searched)
     figure("amp_v", op.amplitude)

@@ -63,3 +63,19 @@ def solve(pair, tank, vctrl=0.9):
                      tail_current=float(np.interp(amplitude, levels, pair.column("tail_current"))),
                      pair_current=float(np.interp(amplitude, levels, pair.column("pair_current"))),
                      capacitance=float(capacitance))
+
+
+def band_level(pair, tank, target, low=0.2, high=1.6, steps=30):
+    """VCTRL at which one code oscillates at the target frequency, by bisection, since the
+    frequency rises with VCTRL."""
+    ends = [solve(pair, tank, vctrl).frequency for vctrl in (low, high)]
+    if not ends[0] <= target <= ends[1]:
+        raise MeasureError(f"code {pair.code} spans {ends[0] / 1e9:.4f} to {ends[1] / 1e9:.4f} GHz, "
+                           f"which misses {target / 1e9:.4f} GHz")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if solve(pair, tank, middle).frequency < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)

@@ -71,8 +71,8 @@ def bits(code):
     return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
-def start(env, code, period_s, charge_scale, name):
-    changes = [("bit0=1 bit1=1 bit2=1 bit3=1 bit4=1", bits(code)),
+def start(env, code, period_s, charge_scale, name, vctrl=0.9):
+    changes = [("bit0=1 bit1=1 bit2=1 bit3=1 bit4=1", bits(code)), ("vctrl_dc=0.9", f"vctrl_dc={vctrl:.4f}"),
                ("period=409.8p", f"period={period_s:.9g}"),
                ("charge_diff=20f", f"charge_diff={CHARGES['tank'] * charge_scale:.6g}"),
                ("charge_tail=40f", f"charge_tail={CHARGES['tail'] * charge_scale:.6g}")]
@@ -284,11 +284,11 @@ def linearity(first, second):
     return found
 
 
-def pair(env, code, period_s, name="isf"):
+def pair(env, code, period_s, name="isf", vctrl=0.9):
     """Runs at the deck's charges and at twice them, side by side, measured. When the period was too far
     from the oscillation's to sample the whole cycle, both run again once at the measured period."""
     for attempt in range(2):
-        runs = {scale: start(env, code, period_s, scale, f"{name}_{scale}") for scale in (1, 2)}
+        runs = {scale: start(env, code, period_s, scale, f"{name}_{scale}", vctrl) for scale in (1, 2)}
         for process in runs.values():
             process.wait()
         results, gap = {}, None

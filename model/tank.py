@@ -8,7 +8,8 @@ from model import MeasureError, describing, sim, wrdata_read
 
 # drive frequency of the block runs, mid-band; the fundamental currents barely move across the band
 FREQUENCY = 2.5e9
-VCTRL = (0.2, 0.55, 0.9, 1.25, 1.6)
+# dense across the band's levels (about 0.37 to 0.76 V), where the varactors bend
+VCTRL = (0.2, 0.35, 0.45, 0.55, 0.65, 0.75, 0.9, 1.25, 1.6)
 COMMON_MODES = (0.95, 1.1, 1.25)
 
 
@@ -45,7 +46,7 @@ def control(vctrl_list, modes, coil=False):
     return lines
 
 
-RUNS = 2
+RUNS = 3
 
 
 def start(env, name="tank"):

@@ -71,6 +71,28 @@ def test_amplitude_where_the_pair_meets_the_coil():
     assert found.tail_current == pytest.approx(4e-3)
 
 
+class TunedTank(Tank):
+    """Tank whose capacitance falls linearly from 1.6 pF at VCTRL 0.2 V to 1.0 pF at 1.6 V."""
+
+    def at(self, vctrl, vcm, level):
+        return 0.0, 1.6e-12 - 0.6e-12 * (vctrl - 0.2) / 1.4
+
+
+def test_band_level_finds_the_vctrl_of_a_frequency():
+    tank = TunedTank()
+    pair = Pair(16, -0.02 + 0.02 * (describing.LEVELS - 1.0))
+    target = amplitude.solve(pair, tank, 0.55).frequency
+    assert amplitude.band_level(pair, tank, target) == pytest.approx(0.55, abs=1e-4)
+    assert amplitude.band_level(pair, tank, target * 1.02) > 0.6
+
+
+def test_band_level_outside_the_tuning_range_fails():
+    tank = TunedTank()
+    pair = Pair(16, -0.02 + 0.02 * (describing.LEVELS - 1.0))
+    with pytest.raises(MeasureError):
+        amplitude.band_level(pair, tank, 2 * amplitude.solve(pair, tank, 1.6).frequency)
+
+
 def test_resonance_of_a_lossless_coil():
     omega = amplitude.resonance(Coil(0.0, 2e-9), 2e-12)
     assert omega == pytest.approx(1 / np.sqrt(4e-21))

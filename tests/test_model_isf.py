@@ -207,7 +207,7 @@ class Finished:
 def test_a_phase_gap_runs_the_pair_again_at_the_measured_period(monkeypatch, tmp_path):
     periods, outcomes = [], [isf.PhaseGap("gap", 3.9e-10), None, "first", "second"]
 
-    def start(env, code, period, scale, name):
+    def start(env, code, period, scale, name, vctrl):
         periods.append(period)
         return Finished()
 
@@ -226,7 +226,7 @@ def test_a_phase_gap_runs_the_pair_again_at_the_measured_period(monkeypatch, tmp
 
 
 def test_a_second_phase_gap_stops_the_bench(monkeypatch, tmp_path):
-    monkeypatch.setattr(isf, "start", lambda env, code, period, scale, name: Finished())
+    monkeypatch.setattr(isf, "start", lambda env, code, period, scale, name, vctrl: Finished())
     monkeypatch.setattr(isf.sim, "finish", lambda name, process, env: ({}, tmp_path))
 
     def measure(path):

@@ -1,0 +1,35 @@
+"""The whole vco with its search logic, VCTRL held where the loop puts the channel."""
+
+import sys
+from pathlib import Path
+
+import vcodeck
+
+sys.path.insert(0, str(vcodeck.ROOT))
+from vcolib import figure  # noqa: E402
+
+FIGURES = ("amp_v", "cal_time_ns", "idd_ma", "code", "gate_drift_mv")
+
+
+def search(env, vctrl, name="search", changes=()):
+    """One search with the logic at the held VCTRL; its deck's figures."""
+    text = vcodeck.assemble(Path(__file__).resolve().parent / "system.sp", env)
+    process = vcodeck.run(name, text, env, [("vctrl_dc=0.9", f"vctrl_dc={vctrl:.4f}"), *changes])
+    found, folder = vcodeck.figures(name, process, env)
+    missing = [key for key in FIGURES if key not in found]
+    if missing:
+        raise SystemExit(f"{name}: the search printed no {', '.join(missing)}")
+    return found, folder
+
+
+def main():
+    env = vcodeck.environment()
+    vctrl = vcodeck.band_vctrl(env)
+    found, _ = search(env, vctrl)
+    figure("vctrl_band_v", vctrl)
+    for key in FIGURES:
+        figure(key, found[key])
+
+
+if __name__ == "__main__":
+    main()
