@@ -765,6 +765,7 @@ def threshold(lib, folder):
         "threshold_follower": FOLLOWER,
         "threshold_switch": SWITCH,
         "threshold_replica": mos("nlvt", 2, 2, 4),
+        "threshold_hold": mos("n", 4, 2, 1),
         "threshold_source": mos("p", 10, 2, 80),
         "threshold_multiplier": ("sky130_fd_pr__res_high_po_0p69", {"w": 0.7, "l": MULTIPLIER_LENGTH}),
         "threshold_reference": ("sky130_fd_pr__res_high_po_0p69", {"w": 0.7, "l": REFERENCE_LENGTH}),
@@ -773,17 +774,17 @@ def threshold(lib, folder):
     }, folder)
     for one in made.values():
         lib.add(one)
-    names = ("threshold_follower", "threshold_switch", "threshold_replica", "threshold_source")
+    names = ("threshold_follower", "threshold_switch", "threshold_hold", "threshold_replica", "threshold_source")
     devices = {name: Device(made[name]) for name in names}
     cell = lib.new_cell("threshold")
 
     # followers first in the row, which starts at x = 0, in the detector's orientation and track order
     followers = [("threshold_follower", "supply", "top", "vth")] * 4
-    others = [("threshold_switch", "vss", "clear", "vth"),
+    others = [("threshold_switch", "vss", "clear", "vth"), ("threshold_hold", "vss", "clear", "tail"),
               ("threshold_replica", ("tail", "top", "tail", "top", "tail"), ("gate", "gate"))]
     groups = [("n", followers), ("n", others)]
     span = sum(devices[entry[0]].ring[2] - devices[entry[0]].ring[0] + 0.7 for _, group in groups for entry in group) + 2.0
-    tallest = max(devices[name].ring[3] for name in names[:3])
+    tallest = max(devices[name].ring[3] for name in names[:4])
     channel = Channel(tallest + 1.2, ["vth", "supply", "top", "clear", "gate", "tail"])
     placed_row = guarded_row(cell, devices, groups, channel, span)
     first, replica = placed_row[0][2], placed_row[-1][2]

@@ -30,4 +30,10 @@ xcvth vth vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * from the disabled level, which left the first bit's strobe reading vth far too high
 xmclr vth clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* tail node held under the rail while disabled, because the replica's current would charge it to vdd
+* with the drain switch open and the enable edge would lift it above
+* 4/2 with its gate on the clamped rail saturates at 0.21 to 0.28 mA, above the replica's 0.12 mA,
+* while a 14/2 hold of 0.78 mA let the disabled core oscillate at tt with vctrl at 1.6 V
+xmhold tail clear vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .ends threshold
