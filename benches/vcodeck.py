@@ -70,25 +70,50 @@ def figures(name, process, env):
     return found, folder
 
 
-def drain_currents(env, cell, path, gate, high, low):
-    """ngspice vectors of the current through every device of one subcircuit of the netlist with that
-    gate, between high and low, so a drawn device's fingers count as well as the schematic's instance."""
+def instances(env, cell):
+    """Instance lines of one subcircuit of the netlist, as lower-case words."""
     text = re.sub(r"\n\+", " ", Path(env["SIGNOFF_NETLIST"]).read_text())
     inside, found = False, []
     for line in text.splitlines():
-        words = line.split()
+        words = line.lower().split()
         if not words:
             continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif head == ".ends":
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
             inside = False
-        elif inside and head.startswith("x") and len(words) > 5:
-            if words[2].lower() == gate and {words[1].lower(), words[3].lower()} == {high, low}:
-                found.append(f"@m.{path}.{head}.m{words[5].lower()}[id]")
+        elif inside and words[0].startswith("x") and len(words) > 5:
+            found.append(words)
+    return found
+
+
+def drain_currents(env, cell, path, gate, high, low):
+    """ngspice vectors of the current through every device of one subcircuit of the netlist with that
+    gate, between high and low, so a drawn device's fingers count as well as the schematic's instance."""
+    found = [f"@m.{path}.{words[0]}.m{words[5]}[id]" for words in instances(env, cell)
+             if words[2] == gate and {words[1], words[3]} == {high, low}]
     if not found:
         raise SystemExit(f"no device of {cell} has its gate on {gate} between {high} and {low}")
+    return found
+
+
+def supply_currents(env, cell, path, supply):
+    """ngspice vectors of the current through every transistor of one subcircuit with its source or drain on
+    the supply and the other elsewhere, which together carry the subcircuit's current from that supply."""
+    found = [f"@m.{path}.{words[0]}.m{words[5]}[id]" for words in instances(env, cell)
+             if "fet" in words[5] and (words[1] == supply) != (words[3] == supply)]
+    if not found:
+        raise SystemExit(f"no transistor of {cell} has its source or drain on {supply}")
+    return found
+
+
+def resistor_currents(env, cell, path, one, other):
+    """ngspice vectors of the current through every kit resistor of one subcircuit between two nets,
+    read at the body of the kit's model."""
+    found = [f"@r.{path}.{words[0]}.rbody[i]" for words in instances(env, cell)
+             if words[4].startswith("sky130_fd_pr__res") and {words[1], words[2]} == {one, other}]
+    if not found:
+        raise SystemExit(f"no resistor of {cell} lies between {one} and {other}")
     return found
 
 
