@@ -7,8 +7,9 @@ from pathlib import Path
 import vcodeck
 
 sys.path.insert(0, str(vcodeck.ROOT))
-from vcolib import MeasureError, figure, wrdata  # noqa: E402
-from vcolib.stress import agree, below, column, covers, flatten, nodes_of, ranked, read_listing, read_netlist  # noqa: E402
+from vcolib import MeasureError, figure, seconds, wrdata  # noqa: E402
+from vcolib.stress import (agree, around, below, column, covers, flatten, nodes_of, ranked, read_listing,  # noqa: E402
+                           read_netlist)
 
 BENCH = Path(__file__).resolve().parent
 LISTING = ".control\nset num_threads=1\nlisting e > listing.txt\nquit 0\n.endc"
@@ -31,6 +32,14 @@ def listing_deck(text):
     if len(controls) != 1:
         raise SystemExit(f"stress: {len(controls)} control sections in the deck, one is expected")
     return text.replace(controls[0], LISTING)
+
+
+def enable_time(text):
+    """The deck's tenable, where its EN source starts to rise."""
+    found = re.findall(r"^\.param\b.*\btenable=(\S+)", text, flags=re.M | re.I)
+    if len(found) != 1:
+        raise SystemExit(f"stress: {len(found)} values of tenable in the deck, one is expected")
+    return seconds(found[0])
 
 
 def devices_of(name, text, env):
@@ -69,6 +78,7 @@ def start(name):
 # two ngspice runs at a time, the search beside the two short runs in turn
 processes = {"stress_search": start("stress_search"), "stress_low": start("stress_low")}
 results = {}
+tail_highs = []
 for name in ("stress_low", "stress_high", "stress_search"):
     if name not in processes:
         processes[name] = start(name)
@@ -78,6 +88,7 @@ for name in ("stress_low", "stress_high", "stress_search"):
         data = wrdata.read(folder / "stress.txt", [column(node) for node in nodes[deck]])
         covers(data, RUNS[name][1])
         order = ranked(devices[deck], data)
+        before, high, when = around(data, "xvco.tail", enable_time(texts[deck]))
     except MeasureError as error:
         raise SystemExit(f"{name}: {error}")
     if name == "stress_search":
@@ -86,9 +97,13 @@ for name in ("stress_low", "stress_high", "stress_search"):
         print(f"{LABELS[name]}: code {found['code']:.0f}, done {found['cal_time_ns']:.0f} ns after enable")
     for item in order[:5]:
         print(f"{LABELS[name]}: {item.device.name} {item.pair} {item.value:.5f} V at {item.time * 1e9:.3f} ns")
+    print(f"{LABELS[name]}: tail node {before:.5f} V 1 ns before EN, at most {high:.5f} V after it, "
+          f"at {when * 1e9:.3f} ns")
     results[name] = order[0]
+    tail_highs.append(high)
 
 name, item = max(results.items(), key=lambda pair: pair[1].value)
 figure("vox_max_v", item.value)
+figure("tail_node_max_v", max(tail_highs))
 print(f"worst device {item.device.name} ({item.device.model}) {item.pair} {item.value:.5f} V "
       f"at {item.time * 1e9:.3f} ns, {LABELS[name]}")

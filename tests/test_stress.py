@@ -3,8 +3,8 @@ import pytest
 
 from conftest import write_wrdata
 from vcolib import MeasureError, wrdata
-from vcolib.stress import (Device, agree, below, column, covers, flatten, main, nodes_of, ranked, read_listing,
-                           read_netlist, worst)
+from vcolib.stress import (Device, agree, around, below, column, covers, flatten, main, nodes_of, ranked,
+                           read_listing, read_netlist, worst)
 
 
 def devices_of(cases):
@@ -114,6 +114,33 @@ def test_short_record_fails():
     with pytest.raises(MeasureError, match="before"):
         covers({"time": time}, 400e-9)
     covers({"time": time}, 300e-9)
+
+
+def test_node_around_an_edge():
+    # 1.98 V before the edge at 20 ns, a bump to 1.993 V 8 ns after it, then 0.4 V
+    time = np.linspace(0, 100e-9, 1001)
+    tail = np.where(time < 20e-9, 1.98, 0.4) + 1.593 * np.exp(-((time - 28e-9) / 1e-9) ** 2)
+    before, high, when = around({"time": time, column("tail"): tail}, "tail", 20e-9)
+    assert before == pytest.approx(1.98, abs=1e-6)
+    assert high == pytest.approx(1.993, abs=1e-3)
+    assert when == pytest.approx(28e-9, abs=0.2e-9)
+
+    # a higher level long before the edge is not taken as the highest after it
+    early = tail + np.where(time < 10e-9, 1.0, 0.0)
+    assert around({"time": time, column("tail"): early}, "tail", 20e-9)[1] == pytest.approx(1.993, abs=1e-3)
+
+
+@pytest.mark.parametrize("instant", [0.5e-9, 100e-9])
+def test_edge_outside_the_record_fails(instant):
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="does not span"):
+        around({"time": time, column("tail"): flat(time)}, "tail", instant)
+
+
+def test_missing_tail_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match=r"no column v\(tail\)"):
+        around({"time": time, column("other"): flat(time)}, "tail", 20e-9)
 
 
 @pytest.mark.parametrize("text, message", [

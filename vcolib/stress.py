@@ -274,6 +274,18 @@ def worst(devices, data):
     return ranked(devices, data)[0]
 
 
+def around(data, node, instant):
+    """A node's voltage 1 ns before an instant, and its highest after the instant with the time of it."""
+    if column(node) not in data:
+        raise MeasureError(f"no column {column(node)}")
+    time, values = data["time"], data[column(node)]
+    if instant - 1e-9 < time[0] or instant >= time[-1]:
+        raise MeasureError(f"record from {time[0]:g} to {time[-1]:g} s does not span {instant:g} s")
+    before = float(np.interp(instant - 1e-9, time, values))
+    index = int(np.argmax(np.where(time >= instant, values, -np.inf)))
+    return before, float(values[index]), float(time[index])
+
+
 def covers(data, stop):
     time = data["time"]
     if time[-1] < stop * (1 - 1e-6):
