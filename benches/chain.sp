@@ -6,10 +6,11 @@ detection chain at the typical knee, decision point in codes
 .include spice/rail.spice
 .include spice/wires.spice
 
-* tank and tail node at codes 13 and 14 of the typical staircase, the knee and the step above it
-.param crest0=1.6819 trough0=0.5236 tail0=0.4151
-.param crest1=1.6873 trough1=0.4924 tail1=0.3914
-.param fosc=2.619g
+* tank and tail node at codes 12 and 13 of the typical staircase at the 2.440 GHz level of VCTRL,
+* the knee and the step above it
+.param crest0=1.6527 trough0=0.5571 tail0=0.4401
+.param crest1=1.6593 trough1=0.5223 tail1=0.4162
+.param fosc=2.44g
 
 * supply through its package resistance
 vsupply supply 0 {vdd}
@@ -19,7 +20,7 @@ rsupply supply vdd 0.2
 ibias vdd iref 10u
 rbias vdd iref 10meg
 
-* code position: code 13 held, code 14 held, then from three codes below 13 to three above 14,
+* code position: code 12 held, code 13 held, then from three codes below 12 to three above 13,
 * because mismatch moves the decision by more than a code
 vposition position 0 pwl(0 0 300n 0 301n 1 600n 1 601n -3 700n -3 2700n 4)
 
