@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. Rows R1 to R7 come from a review of the first whole design, made from its runs at the corners and the crossings and from hand calculation, and C1 and S2 are superseded by them. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
+The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. Rows R1 to R7 come from a review of the first whole design, made from its runs at the corners and the crossings and from hand calculation, and C1 and S2 are superseded by them. Rows T1 to T9 come from a review of the signed-off design against its use in the band, with short runs of its own, and from a second reading of the plan's answer. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,48 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - serious
      - The filter is 1.6 Mohm in 64 bars against the two MOS capacitors of 20/4, about 5.5 pF with the tail device, a corner near 18 kHz. The bypass still shorts it while the code moves, so the search is unchanged. A first form with four capacitors of 20/9 settled too slowly through the bypass at ss and missed calibration there (design notes). The tail is redrawn with the new filter.
      - Model bench, every corner (phase_noise row), and the planted fault ``tail_filter_tap`` (the gate taken from the second bar), which must fail that row. In the CI run on commit d4ef24e the estimate was -115.1 dBc/Hz at tt and ss and -124.1 dBc/Hz at ff on the extracted core, and the fault was caught.
+   * - T1
+     - Oxide at ff, 1.993 V on a dummy finger of the drawn NMOS pair. With EN low the drain switch is open and the threshold returns its replica current into the tail node, which charges to the supply, and EN's overlap charge on the switch lifts it 13 mV above.
+     - serious
+     - A 4/2 ``nfet_01v8`` hold on CLEAR in the threshold sinks 0.21 to 0.28 mA from the tail node while EN is low, more than the replica's 0.10 to 0.12 mA, so the node sits at 0.74, 0.39 and 1.11 V (tt, ss, ff) before EN. Its gate is on the clamped rail, so the current is limited (T7).
+     - Stress bench, every corner, which prints the tail node 1 ns before EN and its highest value after. At ff it read 1.105 V before EN and 1.112 V at most after, and the worst oxide was 1.9798 V on a DAC switch at the supply (``signoff sim signoff/vco.toml stress --corner ff_085C_1v98`` on commit 9d1263f).
+   * - T2
+     - The search ran at VCTRL 0.9 V, where the VCO runs near 2.58 GHz, 140 MHz above the band. The knee moves with VCTRL, and a search at the band's level with the threshold set at 0.9 V returned 14 against a knee of 12 at tt.
+     - fatal
+     - Every bench that searches plays the loop: three short runs at code 16 find the VCTRL that tunes 2.440 GHz at the bench's corner, and the search and the staircase run there. The threshold's multiplier was set again from staircases at that level, from 1.22 to 1.198 (design notes, Threshold at the frequency of use). The channels at 2.402 and 2.480 GHz are the ``make channels`` target, recorded in the corner record.
+     - Calibration bench, every corner (calibration row). With the multiplier of 1.22 it searched 14, 13 and 16 against knees of 12, 14 and 16 (tt, ss, ff), and with 1.20 it searched 13, 13 and 15, each one code from the knee, with margins of 0.13, 0.36 and 0.55 code (``signoff sim signoff/vco.toml calibration`` on commits e70aa48 and f573071).
+   * - T3
+     - Start-up at code 0, ff, VCTRL 0.2 V settles at 0.134 V differential peak, because the pairs get the floor less the threshold's replica current at the bottom of the tuning range, while the pair bench fed an ideal 1 mA at 2.44 GHz.
+     - serious
+     - The start-up bench runs at both VCTRL ends and the row takes the slower. The pair bench runs at 2.38 GHz with 0.85 mA, the floor's lowest less the replica's share. Its row stays pending after three recorded attempts with wider and shorter pairs and a smaller replica current, which reached twice the loss at tt and ss but 1.74 times at ff (design notes, Negative conductance with the pairs' own current).
+     - Start-up bench, every corner, both ends. At ff it read t90 of 22.9 ns at 0.2 V and 17.1 ns at 1.6 V, settling at 0.131 and 0.430 V (``signoff sim signoff/vco.toml startup --corner ff_085C_1v98`` on commit f573071). Pair bench of the xcp configuration, every corner: 1.28, 1.52 and 1.11 times the loss (tt, ss, ff), pending.
+   * - T4
+     - The decision bench ran at 0.9 V common mode from the full supply with ideal clock edges, while in the VCO at ss DET and VTH sit near 0.70 V, the comparator runs from the clamped rail and its clock passes the input network. It decided 18 to 25 ns after its clock there.
+     - serious
+     - The decision bench runs at each corner's knee common mode (0.92, 0.70 and 1.15 V from the staircases), from the rail, with the clock and the output through the top's networks and buffers, and a row holds its decision time under 30 ns, inside the 40 ns strobe. At ss the drawn comparator first decided in 39.9 ns, so its input pair is now ``nfet_01v8_lvt`` (design notes, Comparator decision at the knee's common mode).
+     - Decision bench of the strongarm configuration, every corner (decision and decision_time rows), and the offset row at the typical knee's common mode.
+   * - T5
+     - No fixed calibration level is in band at both ss and ff: the 2.440 GHz level moves from 0.40 to 0.72 V over the corners of the limits.
+     - fatal
+     - The search runs at the VCTRL that the loop holds. A rise of CAL_EN while EN is high starts a new search from the most significant bit, with FAST raised again, and sets the code within 1 us of the rise.
+     - Logic bench, with a CAL_EN rise in hold after a search and after a code-0 start, during a search and with EN low. Calibration bench playing the loop (T2).
+   * - T6
+     - AC coupling to centre the tuning curve on 0.9 V needs a gate bias near 1.45 V, and a 0.6 V swing then takes the gate to about 2.05 V against a bulk at VSS.
+     - serious
+     - Not taken. The varactors stay DC-coupled, and the search runs where the loop holds VCTRL (T2).
+     - None needed.
+   * - T7
+     - A hold that pulls the tail node low while disabled is a tail for the core, which then oscillates with EN low.
+     - serious
+     - The hold of T1 is one current-limited device, well under the 1 mA floor. A 14/2 hold of about 0.78 mA let the disabled core oscillate with a 275 mV swing at VCTRL 1.6 V (not at 0.2 V), so the disabled bench runs at 1.6 V.
+     - Disabled bench, every corner (disabled_swing row, at most 10 mV), printing the supply current and its shares. It read a swing of under 1e-9 mV at all three corners and 1.10, 0.79 and 1.36 mA of supply current (``signoff sim signoff/vco.toml disabled`` on commit 4fe6c13).
+   * - T8
+     - A floor raised to twice the loss at 2.24 GHz would need 2.5 to 2.9 mA against knees of 2.9 to 3.7 mA, and push the knee to the lowest codes.
+     - serious
+     - The floor stays at 1 mA, about 0.35 of the lowest knee current (2.86 mA at tt), and the start-up margin is left to the pairs (T3).
+     - Calibration staircases, every corner: knees at codes 12, 14 and 16 (tt, ss, ff) at the 2.440 GHz level.
+   * - T9
+     - Three channels a corner in CI would add 85 to 95 CPU-minutes.
+     - serious
+     - CI runs 2.440 GHz only, and ``make channels`` runs the calibration and model benches at 2.402 and 2.480 GHz outside CI.
+     - The CI log's time against the CPU table.

@@ -242,3 +242,32 @@ In the CI run on commit d4ef24e the stress bench's search at tt_027C_1v80 ended 
 ## Model amplitude high from a drifting gate
 
 The first model runs put the amplitude 6.3% above the transistors' at tt (1.236 against 1.163 V at code 12) and 14.7% above at ss, where the model also searched code 8 against the transistors' knee of 11 (trial runs with `signoff sim signoff/vco.toml model` before commit d0b7f0b, and a forced whole-VCO run at code 12). In the pairs' driven run the tail current at the same amplitude was 6% above the whole VCO's, because each amplitude step moved the tail device's drain and coupled onto its filtered gate, which the filter lets leak off only over microseconds: the gate rose 6 mV at tt and 9 mV at ss above the reference within the 40 ns run. Bypassing the filter was not enough at ss, where the bypass switch is weak. The pairs' run now holds the gate at the reference through an ideal follower, since no dc current flows in the filter and the settled gate sits there, and the error fell to 2.3, 2.5 and 2.8% at the three corners.
+
+## Threshold at the frequency of use
+
+With VCTRL at 0.9 V the VCO ran near 2.58 GHz, above the band, and the threshold had been set there. The benches now find the VCTRL that tunes 2.440 GHz at code 16 (0.552, 0.403 and 0.715 V at tt, ss and ff) and run the search and the staircase there. With the old multiplier of 1.22 the calibration bench searched 14, 13 and 16 against knees of 12, 14 and 16 (tt, ss, ff), so tt missed by two codes, with knee margins of -0.46, 1.03 and 1.13 code (`signoff sim signoff/vco.toml calibration` at each corner on commit e70aa48, six leaves extracted).
+
+Moving VTH at the knee plus half a code onto DET would need it 54 mV lower at tt but 10 mV higher at ss and at ff. No term that moves monotonically with process, supply or temperature gives that, because ss and ff lie on opposite sides of tt in all three, and the knee itself is soft (the slope of amplitude against tail current falls about 4% a code there), so one multiplier must split the difference. From the same staircases, each code's replica gate-source voltage and DET minus VTH gave the margins for any multiplier, and the best single value, 1.20, predicted about 0.23 code at tt and ss. Run with 1.20 (commit f573071), the bench searched 13, 13 and 15, one code from each knee, with margins of 0.13, 0.36 and 0.55 code. The multiplier bar is now 31.8 um (1.198), which moves the typical and slow crossings toward each other by about 0.1 code. The margin stays under the plan's 0.5 code at tt and ss, while the row, one code, is met.
+
+## Tail steps near the top of the DAC
+
+The staircases printed worst step errors of 0.77, 0.85 and 0.52 LSB (tt, ss, ff) against the plan's 0.5. The reference diode's current, which is the DAC's output, steps within 0.08, 0.09 and 0.10 LSB of its own mean step at every code. The tail current follows it to within 2.6% up to the knee, where its steps stay within 0.09, 0.32 and 0.16 LSB, and then falls behind: at code 31 it is 0.77, 0.62 and 0.89 of twenty times the reference, because the tail node has fallen to 0.16, 0.10 and 0.26 V and the tail device and the drain switch leave saturation. The error is the mirror's headroom above the knee, not the DAC (staircases of the calibration bench on commit e70aa48). The knee is found on the measured tail current, and DET against VTH still moves 20 to 27 mV a code there, so nothing was changed for the knee's slope. The plan's 0.5 LSB for codes 24 to 31 is not met at tt and ss.
+
+## Negative conductance with the pairs' own current
+
+The pair bench now feeds 0.85 mA, the floor's lowest less the replica's share, at 2.38 GHz, where the coil's parallel loss is 3.4 mS. The drawn pairs give 1.28, 1.52 and 1.11 times the loss (tt, ss, ff) against 2. Three attempts on the schematic pairs (scratch copies of the bench at the three corners):
+
+| attempt | nmos | pmos | current | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| drawn | 60/0.35 | 120/0.35 | 0.85 mA | 1.28 | 1.52 | 1.11 |
+| 1 | 120/0.35 | 240/0.35 | 0.85 mA | 1.60 | 1.90 | 1.38 |
+| 2 | 120/0.18 | 480/0.35 | 0.85 mA | 1.86 | 2.24 | 1.55 |
+| 3 | 240/0.18 | 480/0.35 | 0.92 mA (replica at 40 uA) | 2.11 | 2.56 | 1.74 |
+
+At ff, 85 C and 1.98 V the tank's common mode sits at 1.6 to 1.75 V, so the pmos pair runs with 0.25 to 0.4 V of gate drive, near weak inversion, and its gm per mA can hardly rise. The third attempt adds about 1 pF of gate to each tank node, more than the tuning range leaves once the fixed bank is at half of the smallest tank. The row stays pending. At ff with VCTRL 0.2 V the core settles at 0.131 V differential peak, with t90 of 22.9 ns (`signoff sim signoff/vco.toml startup --corner ff_085C_1v98` on commit f573071).
+
+## Tail node at the rail while disabled
+
+With EN low the tail's drain switch is open, and the threshold's replica returns its current into the tail node, which nothing else sinks. The node charged to the supply (1.9797 V at ff), EN's overlap charge on the switch lifted it 13 mV above 8 ns after EN, and a dummy finger of the drawn NMOS pair with its gate on that node reached 1.993 V. A hold that pulls the node low is a tail for the core, so it must be current-limited. A 4/2 `nfet_01v8` from the tail node to VSS with its gate on CLEAR, on the clamped rail, saturates at 0.21 to 0.28 mA, above the replica's 0.10 to 0.12 mA, and holds the node at 0.74, 0.39 and 1.11 V (tt, ss, ff) with the core still. A 14/2 hold of 0.78 mA let the disabled core oscillate at tt with VCTRL at 1.6 V. At ff the tail node rises to at most 1.112 V after EN, the worst oxide is 1.9798 V on the DAC's switches, and VTH at the first strobe moved by less than 0.5 mV (stress and disabled benches on commits 9d1263f and 4fe6c13, and scratch runs of a forced code).
+
+While EN is low the two CLEAR switches on the detector's and the threshold's holds pull against their followers and take 0.46 to 0.77 mA, the largest share of the disabled supply current (disabled bench). They were left as they are.
