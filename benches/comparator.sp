@@ -2,8 +2,8 @@ strongarm comparator offset
 .include spice/strongarm.spice
 .include spice/rail.spice
 
-* differential ramp of 0.25 mV a strobe over +-16 mV, up then down
-.param vcm=0.9 span=16m ramp=2560n
+* differential ramp of 0.25 mV a strobe over +-16 mV, up then down, about the typical knee
+.param vcm=0.93 span=16m ramp=2560n
 .param start=200n top={start+ramp} turn={top+200n} bottom={turn+ramp} stop={bottom+120n}
 .csparam start={start} turn={turn} stop={stop} limit={span}
 
@@ -12,10 +12,15 @@ vsupply vdd 0 {vdd}
 * the comparator and its clock buffer run on the clamped rail, as in the top
 xrail vdd 0 vlogic clamp_lo rail
 
-* 50 mhz strobe through a kit buffer, as in the top
+* 50 mhz strobe from a logic drive of 1 kohm through the top's clock input network and buffer
 vstrobe strobe_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rstrobe strobe_src strobe 100
-xclock strobe 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
+rdrive strobe_src clk_pin 1k
+xr1_clk clk_pin clk_a 0 sky130_fd_pr__res_high_po w=0.35 l=18
+xrs_clk clk_a 0 0 sky130_fd_pr__res_high_po w=0.35 l=630
+xc1_clk clk_a 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr2_clk clk_a clk_slow 0 sky130_fd_pr__res_high_po w=0.35 l=18
+xc2_clk clk_slow 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xbuf_clk clk_slow 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 
 * replica follower, about 3 kohm, onto its mim
 vreplica replica 0 pwl(0 {vcm-span/2} {start} {vcm-span/2} {top} {vcm+span/2} {turn} {vcm+span/2} {bottom} {vcm-span/2})
