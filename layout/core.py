@@ -607,7 +607,7 @@ def guarded_row(cell, devices, groups, channel, right):
 def strongarm(lib, folder):
     sizes = {
         "sa_n042": mos("n", 0.42, 0.15, 1), "sa_n084": mos("n", 0.84, 0.15, 1), "sa_n1": mos("n", 1, 0.15, 1),
-        "sa_n2s": mos("n", 2, 0.15, 1), "sa_n2": mos("n", 2, 0.5, 1), "sa_input": mos("n", 4, 0.5, 2),
+        "sa_n2s": mos("n", 2, 0.15, 1), "sa_n2": mos("n", 2, 0.5, 1), "sa_input": mos("nlvt", 4, 0.5, 2),
         "sa_p042": mos("p", 0.42, 0.15, 1), "sa_p084": mos("p", 0.84, 0.15, 1), "sa_p1": mos("p", 1, 0.15, 1),
         "sa_p2": mos("p", 2, 0.5, 1),
     }

@@ -5,13 +5,13 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * input pair, two halves a side for the common centroid
-* 4 um2 of gate a side holds the pair to 2.3 mV sigma, because the kit's nfet_01v8 gives a
-* 4.6 mV um vgs difference per pair at L=0.5 (simulated), and leaves about 2 mV for the latch
-* gm/id of 10 to 13 at a 0.9 V input during integration, from the nfet_01v8 L=0.5 table
-xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* lvt, because the nfet_01v8 pair sat in weak inversion at the ss knee's 0.68 V common mode and
+* decided about 40 ns after the strobe's edge, past the 30 ns that the logic allows
+* the lvt pair matches worse, so the comparator's offset is 5.4 mV sigma at tt, over its 4 mV limit
+xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * cross-coupled inverters, long enough that their mismatch divides down below the pair's
 xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
