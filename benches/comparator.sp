@@ -3,7 +3,8 @@ strongarm comparator offset
 .include spice/rail.spice
 
 * differential ramp of 0.25 mV a strobe over +-16 mV, up then down, about the typical knee
-.param vcm=0.93 span=16m ramp=2560n
+* vcm is DET at the knee code of the typical staircase at the 2.440 GHz level of VCTRL (0.922 V)
+.param vcm=0.92 span=16m ramp=2560n
 .param start=200n top={start+ramp} turn={top+200n} bottom={turn+ramp} stop={bottom+120n}
 .csparam start={start} turn={turn} stop={stop} limit={span}
 

@@ -530,9 +530,9 @@ class Channel:
         self.y = {net: bottom + k * pitch for k, net in enumerate(nets)}
         self.reach = {}
 
-    def stub(self, cell, net, x, y):
+    def stub(self, cell, net, x, y, width=0.26):
         top = self.y[net]
-        box(cell, "m2", x - 0.13, y, x + 0.13, top)
+        box(cell, "m2", x - width / 2, y, x + width / 2, top)
         cuts(cell, "via2", x - 0.1, top - 0.1, x + 0.1, top + 0.1)
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
@@ -559,17 +559,18 @@ def tie(cell, placed, index, side):
     box(cell, "m1", min(x, edge), placed.y - 0.1, max(x, edge), placed.y + 0.1)
 
 
-def gate_hook(cell, placed, finger, channel, net, shift=0.0):
+def gate_hook(cell, placed, finger, channel, net, shift=0.0, width=0.26):
     x, bottom, top = placed.pad(finger, +1)
     x += shift
     cuts(cell, "via1", x - 0.075, bottom + 0.08, x + 0.075, bottom + 0.23)
-    channel.stub(cell, net, x, bottom + 0.1)
+    channel.stub(cell, net, x, bottom + 0.1, width)
 
 
 def guarded_row(cell, devices, groups, channel, right):
     """Place groups of guarded devices in one row that ends at x = right, 0.7 um between rings and 2 um
     between groups, strap each group's rings, and take every terminal to its track or its ring.
-    An entry is (device, left strip, gate, right strip), or (device, strips, gates) for two fingers."""
+    An entry is (device, left strip, gate, right strip), or (device, strips, gates) for more fingers,
+    whose first two gates are hooked unless every finger names its own."""
     entries = [(kind, entry) for kind, group in groups for entry in group]
     width = sum(devices[entry[0]].ring[2] - devices[entry[0]].ring[0] + 0.7 for _, entry in entries) + 2.0 * (len(groups) - 1)
     x = right - width + 0.35
@@ -584,6 +585,10 @@ def guarded_row(cell, devices, groups, channel, right):
 
     for kind, entry, placed in placed_row:
         strips, gates = ((entry[1], entry[3]), (entry[2],)) if len(entry) == 4 else entry[1:]
+
+        # with a gate on every finger, strip and gate stubs alternate at half the finger pitch,
+        # which leaves room for a via landing beside a stub only if the stubs are narrower
+        stub_width = 0.2 if len(gates) > 2 else 0.26
         for index, net in enumerate(strips):
             side = -1 if index == 0 else 1 if index == len(strips) - 1 else 0
             if net in SUPPLIES:
@@ -593,10 +598,10 @@ def guarded_row(cell, devices, groups, channel, right):
             else:
                 sx = placed.strip(index)[0]
                 cuts(cell, "via1", sx - 0.075, placed.y - 0.6, sx + 0.075, placed.y + 0.6)
-                channel.stub(cell, net, sx, placed.y)
-        shifts = [0.0] if len(gates) == 1 else [-0.1, 0.1]
+                channel.stub(cell, net, sx, placed.y, stub_width)
+        shifts = [0.0] * len(gates) if len(gates) != 2 else [-0.1, 0.1]
         for finger, (net, shift) in enumerate(zip(gates, shifts)):
-            gate_hook(cell, placed, finger, channel, net, shift)
+            gate_hook(cell, placed, finger, channel, net, shift, stub_width)
 
     for (kind, _, one), (other_kind, _, other) in zip(placed_row, placed_row[1:]):
         if kind == other_kind:
@@ -607,7 +612,7 @@ def guarded_row(cell, devices, groups, channel, right):
 def strongarm(lib, folder):
     sizes = {
         "sa_n042": mos("n", 0.42, 0.15, 1), "sa_n084": mos("n", 0.84, 0.15, 1), "sa_n1": mos("n", 1, 0.15, 1),
-        "sa_n2s": mos("n", 2, 0.15, 1), "sa_n2": mos("n", 2, 0.5, 1), "sa_input": mos("nlvt", 4, 0.5, 2),
+        "sa_n2s": mos("n", 2, 0.15, 1), "sa_n2": mos("n", 2, 0.5, 1), "sa_input": mos("nlvt", 6, 0.5, 4),
         "sa_p042": mos("p", 0.42, 0.15, 1), "sa_p084": mos("p", 0.84, 0.15, 1), "sa_p1": mos("p", 1, 0.15, 1),
         "sa_p2": mos("p", 2, 0.5, 1),
     }
@@ -622,9 +627,10 @@ def strongarm(lib, folder):
     pmos = [("sa_p084", "vdd", "outb", "out"), ("sa_p084", "vdd", "setb", "out"), ("sa_p084", "vdd", "lpb", "setb"),
             ("sa_p042", "vdd", "lp", "lpb"), ("sa_p1", "vdd", "clk", "dp"), ("sa_p1", "vdd", "clk", "lp"),
             ("sa_p2", "vdd", "ln", "lp")]
+    # the input device reads inp, inn, inn, inp, so each half is a common centroid by itself, and the pair with it
     nmos = [("sa_n084", "vss", "outb", "sset"), ("sa_n084", "sset", "setb", "out"), ("sa_n042", "vss", "lpb", "setb"),
             ("sa_n1", "vss", "lp", "lpb"), ("sa_n2", "dp", "ln", "lp"),
-            ("sa_input", ("dp", "tail", "dn"), ("inp", "inn")), ("sa_n2s", "vss", "clk", "tail")]
+            ("sa_input", ("dp", "tail", "dn", "tail", "dp"), ("inp", "inn", "inn", "inp")), ("sa_n2s", "vss", "clk", "tail")]
     partner = {"lp": "ln", "dp": "dn", "out": "outb", "inp": "inn", "clk": "clk", "tail": "tail", "vdd": "vdd"}
     nets = ["tail", "out", "outb", "inp", "inn", "sset", "setb", "lpb", "lp", "ln", "dp", "dn", "clk", "vdd"]
     tallest = max(device.ring[3] for device in devices.values())

@@ -4,14 +4,15 @@
 * clocked tail, drawn as two 2 um halves, one in each half of the layout
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* input pair, two halves a side for the common centroid
-* lvt, because the nfet_01v8 pair sat in weak inversion at the ss knee's 0.68 V common mode and
+* input pair, two halves a side, each half drawn inp, inn, inn, inp for the common centroid
+* lvt, because the nfet_01v8 pair sat in weak inversion at the ss knee's common mode near 0.7 V and
 * decided about 40 ns after the strobe's edge, past the 30 ns that the logic allows
-* the lvt pair matches worse, so the comparator's offset is 5.4 mV sigma at tt, over its 4 mV limit
-xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* 12 um a half, three times the area of 4 um, whose lvt mismatch gave 5.4 mV sigma of offset at tt
+* each side has one half with its two drain strips outside and one with a single drain strip shared
+xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xinn1 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xinn2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cross-coupled inverters, long enough that their mismatch divides down below the pair's
 xlnp lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
