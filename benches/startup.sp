@@ -73,9 +73,10 @@ echo "gate_before_v = $&gate_before"
 echo "gate_step_mv = $&gate_step_mv"
 echo "held_code = $&code"
 
+* the steps just after a breakpoint can be finer than 1e-17 s
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata startup.txt v(outp) v(outn) v(en_pin)
 .endc
 

@@ -27,17 +27,18 @@ module cal_sar (
 
     logic       clear_n;
     logic [1:0] en_sync;
-    logic [1:0] cal_sync;
+    logic [2:0] cal_sync;
     logic       enabled;
+    logic       restart;
     state_t     state;
     logic [4:0] trial;
     logic [2:0] wait_count;
-    logic       fast_off;
 
     // en low clears every flop below at once, so even a short low pulse
     // restarts the search. The clear is released without a synchronizer, which
-    // is safe because no flop leaves its cleared value before en_sync has
-    // carried the rise through both stages.
+    // is safe because no flop but fast leaves its cleared value before en_sync
+    // has carried the rise through both stages. fast is set on the first edge
+    // and feeds no flop, so a release close to that edge only delays it.
     assign clear_n = rst_n & en;
 
     // synchronizers
@@ -48,14 +49,20 @@ module cal_sar (
             en_sync <= {en_sync[0], 1'b1};
     end
 
+    // kept running while en is low, so cal_en already high at en's rise is
+    // taken as a level, not a rise
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            cal_sync <= 2'b00;
+            cal_sync <= 3'b000;
         else
-            cal_sync <= {cal_sync[0], cal_en};
+            cal_sync <= {cal_sync[1:0], cal_en};
     end
 
     assign enabled = en_sync[1];
+
+    // after IDLE a cal_en rise restarts the search, and a fall is ignored so
+    // the code stays put while the loop locks
+    assign restart = cal_sync[1] & ~cal_sync[2] & (state != IDLE);
 
     // search
     always_ff @(posedge clk or negedge clear_n) begin
@@ -66,10 +73,20 @@ module cal_sar (
             wait_count <= 3'd0;
             cmp_clk    <= 1'b0;
             done       <= 1'b0;
-            fast_off   <= 1'b0;
+            fast       <= 1'b0;
+        end else if (restart) begin
+            state      <= SEARCH;
+            code       <= 5'b10000;
+            trial      <= 5'b10000;
+            wait_count <= BIT_WAIT;
+            cmp_clk    <= 1'b0;
+            done       <= 1'b0;
+            fast       <= 1'b1;
         end else begin
             case (state)
+                // fast set on the first edge after en
                 IDLE: begin
+                    fast <= 1'b1;
                     if (enabled && cal_sync[1]) begin
                         state      <= SEARCH;
                         code       <= 5'b10000;
@@ -110,20 +127,16 @@ module cal_sar (
                     if (wait_count == 3'd0) begin
                         state    <= HOLD;
                         done     <= 1'b1;
-                        fast_off <= 1'b1;
+                        fast     <= 1'b0;
                     end else begin
                         wait_count <= wait_count - 3'd1;
                     end
                 end
 
-                // held until en falls
+                // held until en falls or cal_en rises
                 default: ;
             endcase
         end
     end
-
-    // en reaches fast through one gate, ahead of the synchronizer, and only
-    // fast_off moves on a clock edge, which keeps fast free of glitches
-    assign fast = en & ~fast_off;
 
 endmodule

@@ -7,8 +7,11 @@ module tb_cal_sar;
     localparam int  SAMPLES      = 64;
     localparam int  DONE_EDGE    = 43;
     localparam int  FAST_EDGE    = 46;
+    localparam int  FAST_RISE    = 1;
+    localparam int  RESTART_EDGE = 3;
     localparam int  BYPASS_EDGE  = 8;
     localparam int  IDLE_EDGE    = 3;
+    localparam int  HOLD_CYCLES  = 12;
     localparam real DONE_LIMIT   = 900.0;
 
     logic       clk = 1'b0;
@@ -51,7 +54,7 @@ module tb_cal_sar;
 
     // edge count and event times
     int  edges;
-    real enable_time;
+    real start_time;
     real done_time;
     int  fast_rises;
     int  fast_falls;
@@ -74,17 +77,48 @@ module tb_cal_sar;
                            name, when, code, fast, done, cmp_clk));
     endtask
 
-    // en rise, with the run's counters cleared
-    task automatic start_enable(input string name);
+    task automatic clear_counters();
         fast_rises = 0;
         fast_falls = 0;
         done_time = -1.0;
-        en = 1'b1;
         edges = 0;
-        enable_time = $realtime;
+        start_time = $realtime;
+    endtask
+
+    // en rise, with the run's counters cleared
+    task automatic start_enable(input string name);
+        en = 1'b1;
+        clear_counters();
         #0.001;
-        if (fast !== 1'b1)
-            fail($sformatf("%s: fast not raised at once by en", name));
+        if (fast !== 1'b0)
+            fail($sformatf("%s: fast moved with en before a clk edge", name));
+    endtask
+
+    // cal_en rise placed offset ns after a clk rise
+    task automatic raise_calibration(input string name, input real offset);
+        @(posedge clk);
+        #(offset);
+        cal_en = 1'b1;
+        clear_counters();
+    endtask
+
+    // cal_en low for a number of cycles, starting 3 ns after a clk rise
+    task automatic drop_calibration(input int cycles);
+        @(posedge clk);
+        #3;
+        cal_en = 1'b0;
+        repeat (cycles) @(posedge clk);
+    endtask
+
+    // outputs still for a number of cycles, sampled at every clk fall
+    task automatic expect_held(input string name, input int cycles, input logic [4:0] held_code,
+                               input logic held_done);
+        repeat (cycles) begin
+            @(negedge clk);
+            if (code !== held_code || done !== held_done || fast !== 1'b0 || cmp_clk !== 1'b0)
+                fail($sformatf("%s: not held (code %b fast %b done %b cmp_clk %b, expected code %b done %b)",
+                               name, code, fast, done, cmp_clk, held_code, held_done));
+        end
     endtask
 
     // en placed offset ns after a clk rise
@@ -133,24 +167,31 @@ module tb_cal_sar;
         return 1'b1;
     endfunction
 
-    task automatic check_run(input string name, input int expected, input bit searching);
-        logic [4:0] first_code;
-        int         done_edge;
-        int         fast_edge;
-        int         s;
-
-        for (s = 0; s < SAMPLES; s++)
+    task automatic sample_rows();
+        for (int s = 0; s < SAMPLES; s++)
             rows[s] = 8'bx;
         while (edges < SAMPLES - 1) begin
             @(negedge clk);
             rows[edges] = {done, cmp_clk, fast, code};
         end
+    endtask
 
-        // row 0 is empty when en came just before a clk rise
-        s = $isunknown(rows[0]) ? 1 : 0;
+    // rows from first_edge on, with fast high from rise_edge and rising
+    // rises times in all
+    task automatic check_rows(input string name, input int expected, input bit searching,
+                              input int first_edge, input int rise_edge, input int rises);
+        logic [4:0] first_code;
+        int         done_edge;
+        int         fast_edge;
+        int         fast_start;
+        int         s;
+
+        // row 0 is empty when the run started just before a clk rise
+        s = (first_edge == 0 && $isunknown(rows[0])) ? 1 : first_edge;
         strobes = {};
         done_edge = -1;
         fast_edge = -1;
+        fast_start = -1;
         first_code = 5'd0;
         for (; s < SAMPLES; s++) begin
             if ($isunknown(rows[s])) begin
@@ -165,7 +206,9 @@ module tb_cal_sar;
             end
             if (done_edge >= 0 && !rows[s][7])
                 fail($sformatf("%s: done fell after edge %0d", name, s));
-            if (fast_edge < 0 && !rows[s][5])
+            if (fast_start < 0 && rows[s][5])
+                fast_start = s;
+            if (fast_start >= 0 && fast_edge < 0 && !rows[s][5])
                 fast_edge = s;
             if (fast_edge >= 0 && rows[s][5])
                 fail($sformatf("%s: fast rose again after edge %0d", name, s));
@@ -175,6 +218,8 @@ module tb_cal_sar;
                 fail($sformatf("%s: code %0d with cal_en low, edge %0d", name, rows[s][4:0], s));
         end
 
+        if (fast_start != rise_edge)
+            fail($sformatf("%s: fast high from edge %0d, expected %0d", name, fast_start, rise_edge));
         if (searching) begin
             wanted = '{9, 10, 17, 18, 25, 26, 33, 34, 41, 42};
             if (done_edge != DONE_EDGE)
@@ -183,8 +228,8 @@ module tb_cal_sar;
                 fail($sformatf("%s: searched code %0d, expected %0d", name, first_code, expected));
             if (fast_edge != FAST_EDGE)
                 fail($sformatf("%s: fast fell at edge %0d, expected %0d", name, fast_edge, FAST_EDGE));
-            if (done_time < enable_time || done_time - enable_time > DONE_LIMIT)
-                fail($sformatf("%s: done %0.1f ns after en", name, done_time - enable_time));
+            if (done_time < start_time || done_time - start_time > DONE_LIMIT)
+                fail($sformatf("%s: done %0.1f ns after the start", name, done_time - start_time));
         end else begin
             wanted = {};
             if (done_edge != BYPASS_EDGE)
@@ -194,13 +239,30 @@ module tb_cal_sar;
         end
         if (!same_edges())
             fail($sformatf("%s: strobes after edges %s, expected %s", name, edge_list(1), edge_list(0)));
-        if (fast_rises != 1 || fast_falls != 1)
-            fail($sformatf("%s: fast rose %0d and fell %0d times", name, fast_rises, fast_falls));
+        if (fast_rises != rises || fast_falls != 1)
+            fail($sformatf("%s: fast rose %0d and fell %0d times, expected %0d and 1",
+                           name, fast_rises, fast_falls, rises));
     endtask
 
-    task automatic full_run(input int knee_code, input real offset, input bit searching);
-        string name;
-        name = $sformatf("knee %0d, en %0.1f ns after clk, cal_en %b", knee_code, offset, searching);
+    // run from an en rise
+    task automatic check_run(input string name, input int expected, input bit searching);
+        sample_rows();
+        check_rows(name, expected, searching, 0, FAST_RISE, 1);
+    endtask
+
+    // run from a cal_en rise in HOLD, which keeps the held outputs until the
+    // restart edge
+    task automatic check_restart(input string name, input int expected, input logic [4:0] held_code);
+        sample_rows();
+        for (int s = 0; s < RESTART_EDGE; s++)
+            if (!$isunknown(rows[s]) && rows[s] != {1'b1, 1'b0, 1'b0, held_code})
+                fail($sformatf("%s: outputs %b after edge %0d, before the restart", name, rows[s], s));
+        check_rows(name, expected, 1'b1, RESTART_EDGE, RESTART_EDGE, 1);
+    endtask
+
+    // en rise and the run that follows, left enabled
+    task automatic enabled_run(input string name, input int knee_code, input real offset,
+                               input bit searching);
         knee = knee_code;
         cal_en = searching;
         repeat (3) @(posedge clk);
@@ -208,6 +270,109 @@ module tb_cal_sar;
         cmp = !(5'd16 <= knee_code);
         raise_enable(name, offset);
         check_run(name, knee_code, searching);
+    endtask
+
+    task automatic full_run(input int knee_code, input real offset, input bit searching);
+        string name;
+        name = $sformatf("knee %0d, en %0.1f ns after clk, cal_en %b", knee_code, offset, searching);
+        enabled_run(name, knee_code, offset, searching);
+        drop_enable(name);
+    endtask
+
+    // a search, cal_en low in HOLD, then a cal_en rise that searches again
+    task automatic rise_after_search(input int first_knee, input int knee_code, input real offset);
+        string      name;
+        logic [4:0] held;
+        name = $sformatf("cal_en rise in hold after a search, knee %0d then %0d, %0.1f ns after clk",
+                         first_knee, knee_code, offset);
+        enabled_run(name, first_knee, 1.0, 1'b1);
+        held = code;
+        drop_calibration(2);
+        expect_held({name, ", cal_en low"}, HOLD_CYCLES, held, 1'b1);
+        knee = knee_code;
+        raise_calibration(name, offset);
+        check_restart(name, knee_code, held);
+        drop_enable(name);
+    endtask
+
+    // code 0 held with cal_en low at en, then a cal_en rise that searches
+    task automatic rise_after_bypass(input int knee_code, input real offset);
+        string name;
+        name = $sformatf("cal_en rise in hold after code 0, knee %0d, %0.1f ns after clk",
+                         knee_code, offset);
+        enabled_run(name, knee_code, 1.0, 1'b0);
+        expect_held(name, HOLD_CYCLES, 5'd0, 1'b1);
+        raise_calibration(name, offset);
+        check_restart(name, knee_code, 5'd0);
+        drop_enable(name);
+    endtask
+
+    // cal_en low for two cycles from edge fall_edge of a search, then a rise
+    // that restarts it with fast still high
+    task automatic rise_during_search(input int fall_edge, input int knee_code, input real offset);
+        string name;
+        name = $sformatf("cal_en rise during a search, low from edge %0d, knee %0d, %0.1f ns after clk",
+                         fall_edge, knee_code, offset);
+        knee = (knee_code + 11) % 32;
+        cal_en = 1'b1;
+        repeat (3) @(posedge clk);
+        raise_enable(name, 1.0);
+        while (edges < fall_edge - 1) @(posedge clk);
+        drop_calibration(2);
+        knee = knee_code;
+        raise_calibration(name, offset);
+        sample_rows();
+        check_rows(name, knee_code, 1'b1, RESTART_EDGE, RESTART_EDGE, 0);
+        drop_enable(name);
+    endtask
+
+    // cal_en low at en, then a rise before code 0 is held
+    task automatic rise_during_bypass(input int knee_code, input real offset);
+        string name;
+        name = $sformatf("cal_en rise before code 0 is held, knee %0d, %0.1f ns after clk",
+                         knee_code, offset);
+        knee = knee_code;
+        cal_en = 1'b0;
+        repeat (3) @(posedge clk);
+        raise_enable(name, 1.0);
+        while (edges < RESTART_EDGE) @(posedge clk);
+        raise_calibration(name, offset);
+        sample_rows();
+        check_rows(name, knee_code, 1'b1, RESTART_EDGE, RESTART_EDGE, 0);
+        drop_enable(name);
+    endtask
+
+    // cal_en falling at edge fall_edge of a search leaves the search alone
+    task automatic fall_during_search(input int fall_edge, input int knee_code);
+        string name;
+        name = $sformatf("cal_en fall at edge %0d of a search, knee %0d", fall_edge, knee_code);
+        knee = knee_code;
+        cal_en = 1'b1;
+        repeat (3) @(posedge clk);
+        cmp = !(5'd16 <= knee_code);
+        raise_enable(name, 1.0);
+        fork
+            check_run(name, knee_code, 1'b1);
+            begin
+                while (edges < fall_edge) @(posedge clk);
+                #3 cal_en = 1'b0;
+            end
+        join
+        expect_held({name, ", in hold"}, HOLD_CYCLES, knee_code[4:0], 1'b1);
+        drop_enable(name);
+    endtask
+
+    // a cal_en rise with en low does nothing, and the next en searches
+    task automatic rise_with_en_low(input int knee_code, input real offset);
+        string name;
+        name = $sformatf("cal_en rise with en low, knee %0d, %0.1f ns after clk", knee_code, offset);
+        cal_en = 1'b0;
+        repeat (3) @(posedge clk);
+        raise_calibration(name, offset);
+        expect_held(name, HOLD_CYCLES, 5'd0, 1'b0);
+        knee = knee_code;
+        raise_enable(name, 1.0);
+        check_run(name, knee_code, 1'b1);
         drop_enable(name);
     endtask
 
@@ -287,6 +452,25 @@ module tb_cal_sar;
         pulsed_run(30, 17.0, 6.0, 1'b1, 27);
         pulsed_run(2, 17.0, 6.0, 1'b1, 4);
         pulsed_run(30, 3.0, 5.0, 1'b0, 0);
+
+        // cal_en rises and falls after en
+        rise_after_search(13, 22, 1.0);
+        rise_after_search(31, 0, PERIOD - 1.0);
+        rise_after_search(0, 31, 7.0);
+        rise_after_bypass(17, 1.0);
+        rise_after_bypass(6, PERIOD - 1.0);
+        rise_during_bypass(9, 1.0);
+        rise_during_bypass(23, PERIOD - 1.0);
+        rise_during_search(5, 28, PERIOD - 1.0);
+        rise_during_search(12, 3, 1.0);
+        rise_during_search(25, 19, 1.0);
+        rise_during_search(35, 14, PERIOD - 1.0);
+        fall_during_search(4, 11);
+        fall_during_search(20, 25);
+        fall_during_search(43, 8);
+        fall_during_search(45, 20);
+        rise_with_en_low(26, 1.0);
+        rise_with_en_low(2, PERIOD - 1.0);
 
         $display("failures = %0d", failures);
         $finish;
