@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid layout logic flow test typical signoff crossings check clean
+.PHONY: all cosim cosim-repro gmid layout logic flow test typical signoff crossings check clean
 
 all: cosim gmid layout
 
@@ -11,6 +11,34 @@ cosim: $(BUILD)/cosim/cal_sar_cosim.vvp
 $(BUILD)/cosim/cal_sar_cosim.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s cal_sar_cosim rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+# the cosimulated logic alone, COSIM_RUNS runs at once, counting the runs in which fast reached
+# its bridge (outside ci). COSIM_RECORD=00100000 plants ONE in d_cosim's uninitialised record of fast.
+COSIM_RUNS ?= 4
+COSIM_RECORD ?=
+REPRO := $(BUILD)/cosim_repro
+
+cosim-repro: cosim
+	rm -rf $(REPRO)
+	mkdir -p $(REPRO)
+	set -e; preload=""; \
+	if [ -n "$(COSIM_RECORD)" ]; then \
+		cc -O1 -shared -fPIC -o $(REPRO)/record.so tests/cases/d_cosim_record.c -ldl; \
+		preload="$(abspath $(REPRO))/record.so"; \
+	fi; \
+	for run in $$(seq 1 $(COSIM_RUNS)); do \
+		mkdir -p $(REPRO)/run_$$run; \
+		sed 's#\$$ROOT#$(CURDIR)#' tests/cases/cosim_fast_repro.sp > $(REPRO)/run_$$run/deck.sp; \
+		(cd $(REPRO)/run_$$run && LD_PRELOAD="$$preload" COSIM_RECORD="$(COSIM_RECORD)" \
+			ngspice -b deck.sp > deck.log 2>&1 || true) & \
+	done; \
+	wait
+	@rose=$$(cat $(REPRO)/run_*/deck.log | grep -c '^fast_rose = 1$$' || true); \
+	finished=$$(cat $(REPRO)/run_*/deck.log | grep -c '^fast_rose = [01]$$' || true); \
+	echo "fast rose in $$rose of $(COSIM_RUNS) runs"; \
+	if [ "$$finished" -ne $(COSIM_RUNS) ]; then \
+		echo "$$(($(COSIM_RUNS) - finished)) runs gave no result, see $(REPRO)" >&2; exit 1; \
+	fi
 
 gmid:
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid
