@@ -78,12 +78,13 @@ crossings: cosim layout
 		--corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
 		status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
-# the two edge channels, outside ci: calibration and the model with VCTRL held at 2.402 and at 2.480 GHz
+# the two edge channels, outside ci: calibration and the model with VCTRL held at 2.402 and at 2.480 GHz,
+# three runs at a time so that none passes its time limit
 CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98
 channels: cosim layout
 	mkdir -p $(BUILD)/channels
 	status=0; for ghz in 2.402 2.480; do \
-		signoff sim signoff/vco.toml calibration model --corner $(CORNERS) --at f_band_ghz=$$ghz \
+		signoff sim signoff/vco.toml calibration model --corner $(CORNERS) --at f_band_ghz=$$ghz -j 3 \
 			--out $(BUILD)/channels/$$ghz > $(BUILD)/channels/$$ghz.log 2>&1 || status=1; \
 		cat $(BUILD)/channels/$$ghz.log; \
 	done; exit $$status

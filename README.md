@@ -1,6 +1,6 @@
 # 2.4 GHz calibrated LC VCO in SKY130
 
-A complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on the SKY130 process. A start-up search sets its tail current at the knee between the current-limited and the voltage-limited regimes, where phase noise per unit of current is best. The search runs in SystemVerilog logic at 50 MHz and sets a 5-bit tail-current code within 1 us of enable. The circuit is hand-written SPICE on the kit's devices, and every block is simulated as transistors with the logic acting through `d_cosim`.
+A complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on the SKY130 process. A start-up search sets its tail current at the knee between the current-limited and the voltage-limited regimes, where phase noise per unit of current is best. The search runs in SystemVerilog logic at 50 MHz and sets a 5-bit tail-current code within 1 us of enable, or of a rise of CAL_EN, with VCTRL held where the synthesizer's loop keeps the VCO in the band. The circuit is hand-written SPICE on the kit's devices, and every block is simulated as transistors with the logic acting through `d_cosim`.
 
 ## Block diagram
 
@@ -18,8 +18,9 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
         |                     | REF                          |
         |   tail_dac: 50 uA floor + 5 binary units <-- bias <-- IREF 10 uA
         |
-   peak_det: lvt followers, 2 pF hold -- DET --> strongarm <-- VTH -- threshold: VDD and tank CM
-                                                    | CMP
+   peak_det: lvt followers, 2 pF hold -- DET --> strongarm <-- VTH -- threshold: TAIL + 1.2 Vgs of
+                                    (lvt input pair)    |          a replica of the NMOS pair, lvt
+                                                        CMP        follower, 2 pF hold, CLEAR hold on TAIL
    CLK, RST_N, EN, CAL_EN --> cal_sar.sv --> CODE[4:0], FAST, CMP_CLK, DONE
 
    VDD -- 1.2 kohm -- VLOGIC (three lvt diodes to VSS): strongarm, clock, EN and FAST buffers
