@@ -73,21 +73,28 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one domain, logic included. The comparator and the EN, FAST and clock buffers run from an inner rail clamped near 1.69 V |
 | OUTP, OUTN | analog | tank nodes | the divider's input cell is the load |
-| VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL at 0.9 V, with its loop open, from the rise of EN until DONE |
+| VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL where its loop keeps the VCO in the band, with the loop open, from the start of a search until DONE |
 | IREF | analog in | 10 uA sunk | the IP is off without it |
-| EN | digital in | | closes the tail switch and starts a search on every rise |
-| CAL_EN | digital in | | low holds code 0 |
+| EN | digital in | | closes the tail switch and starts a search (CAL_EN high) or holds code 0 (CAL_EN low) on every rise |
+| CAL_EN | digital in | | its level at EN's rise chooses a search or code 0; a rise while EN is high starts a new search, and a fall leaves the code held |
 | CLK | digital in | 50 MHz | search clock |
 | RST_N | digital in | | asynchronous reset of the logic |
 | DONE | digital out | | the code is set and held |
 
-The searched code depends on VCTRL during the search, because the tank's parallel resistance follows the square of frequency. At tt the search returned code 28 with VCTRL held at 0.2 V and code 12 with 1.6 V, against 14 at 0.9 V (system bench at tt_027C_1v80, one run each, outside CI).
+The searched code depends on VCTRL during the search, because the knee moves with the varactors' state and the tank's parallel resistance follows the square of frequency, so the search must run at the loop's level. At tt the VCO is at 2.440 GHz with code 16 at VCTRL 0.552 V, at ss at 0.403 V and at ff at 0.715 V (calibration bench, `signoff sim signoff/vco.toml calibration` at each corner on commit f573071). The recommended sequence is:
+
+1. EN rises with CAL_EN low (code 0) or high (a first search at the loop's power-up level of VCTRL).
+2. The loop locks, and is then opened with VCTRL held.
+3. CAL_EN rises, and the search sets the code within 1 us.
+4. The loop closes.
 
 ## Operation
 
-Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's hold node is cleared while EN is low. EN closes the switch and raises FAST through the interface buffers, whatever CAL_EN is, so the filter resistor is bypassed while the code moves. The logic synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe, because at ss the comparator decides up to 25 ns after its clock rises. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low, code 0 is held and FAST falls 8 cycles after EN. EN low at any time opens the tail switch and clears the logic, and the next rise searches again.
+Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.21 to 0.28 mA from the tail node, more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
 
-VTH comes from a resistive divider between VDD and the tank's common mode, sensed through 23 kohm from each tank node, shifted down by a follower that copies the detector's. The divider ratio was set from the typical staircase, so that VTH sits half a code step above DET at the knee code and the search, which rounds down, lands on the knee. Because VTH falls as the common mode falls with rising current, DET minus VTH moves about 5 mV a code near the knee.
+EN closes the switch. The logic raises FAST on the first clock edge after EN, whatever CAL_EN is, so the filter resistor is bypassed while the code moves, synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe. At ss the comparator decides 20 ns after the strobe's edge at the logic's pin, inside the 40 ns strobe. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low at EN's rise, code 0 is held and FAST falls 8 cycles after EN. A rise of CAL_EN while EN is high, after either, is synchronized in two flip-flops, taken as an edge and restarts the search from the most significant bit with FAST raised, and DONE falls until the new code is set. EN low at any time opens the tail switch and clears the logic, and the next rise starts again.
+
+VTH is the tail node plus 1.198 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2, its source on the tail node, 120 uA from IREF), shifted down by a follower that copies the detector's. The multiplier is a ratio of two poly bars, so it holds over the corners. As the code rises past the knee the tail node keeps falling while the crest stays pinned under VDD, so DET minus VTH rises 20 to 27 mV a code at the knee. The multiplier was set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, so that the search, which rounds down, lands within one code of the knee at each.
 
 ## Datasheet
 
@@ -97,18 +104,18 @@ The datasheet is `doc/datasheet.md`: operating conditions, the performance at th
 
 `layout/core.py` draws xcp, varactor, tail, strongarm, peak_det and threshold, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator, the detector and the threshold are built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
 
-The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (35.5 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted).
+The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (31.8 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted).
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
-| xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance 1.48, 1.76 and 1.29 times the coil's loss (tt, ss, ff) against 2, pending |
+| xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance at 2.38 GHz with the pairs' 0.85 mA, 1.28, 1.52 and 1.11 times the coil's loss (tt, ss, ff) against 2, pending |
 | varactor | one bank of 46 fingers a side, mirrored about the centre, a 14.4 um MIM beyond each bank with its bottom plate crossed over on third metal | 94.1 x 30.5 um | 2873 um2 | 211 fF | small-signal capacitance ratio 1.44 at tt against 1.39, met |
 | tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the two filter capacitors and the resistor's 64 bars in one row to the left | 280.0 x 34.7 um | 9706 um2 | 531 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
-| strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, input pair as two ABBA halves | 77.7 x 29.1 um | 2261 um2 | 191 fF | no wrong decision at +-2 mV at any corner, met |
+| strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, lvt input pair in four fingers a half reading inp, inn, inn, inp, so the two sides share one centroid | 80.8 x 31.1 um | 2515 um2 | 215 fF | at +-2 mV about each corner's knee common mode, no wrong decision and a decision 13.0, 20.2 and 9.5 ns (tt, ss, ff) after the strobe's edge at the logic's pin, against 30 ns, met |
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
-| threshold | four followers from the shared edge, then the clear switch and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2059 fF | VTH with the tail node at 0.4 V, 0.996, 0.857 and 0.947 V (tt, ss, ff) against 0.75 to 1.10 V, met |
+| threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.928, 0.848 and 0.976 V (tt, ss, ff) against 0.75 to 1.10 V, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's and the threshold's are from `signoff run` of their configurations on commit 40021b9, with the lvt input pair, the tail hold and the multiplier of 1.198, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
 
 ![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 
