@@ -148,7 +148,7 @@ The model finds its own level of VCTRL for the channel (2.440 GHz unless the run
 
 `flow/run.sh` (`make flow`) takes `rtl/cal_sar.sv` through the stock OpenROAD-flow-scripts flow for sky130hd, with the configuration and SDC in `flow/`. The stock Yosys script reads the SystemVerilog as it is. The SDC gives `clk` 50 MHz, leaves 4 ns (20% of the period) to the analog side at every input and output, and sets 5% early and late derates on cell and net delays. The flow repairs timing at the kit's ss_n40C_1v40 and ff_n40C_1v95 Liberty together (CORNERS = slow fast), with a hold margin of 0.1 ns. The `flow` bench then times the routed design on the flow's extracted SPEF in one OpenROAD session for each Liberty (`flow/timing.tcl`), and adds the detailed router's DRC count to the antenna violations of its last check.
 
-In the run named under Results the routed block is 60 x 60 um with a 48.76 x 48.96 um core, and holds 149 cells, 30 of them taps, at 54% utilization. In the flow's first run (`signoff sim signoff/vco.toml flow` on commit 2f3f785, before the strobe became two cycles) the worst setup path at both corners was the combinational one from `en` to `fast`, and the worst hold path the second stage of the `cal_en` synchronizer; the paths of the run named under Results were not read.
+In `signoff sim signoff/vco.toml flow --corner tt_027C_1v80` on commit de4d2eb, with FAST from a flop and the CAL_EN restart, the routed block held 162 cells, 30 of them taps, at 57% utilization, with setup and hold slack of 11.397 and 1.299 ns at the slow Liberty and 15.278 and 0.230 ns at the fast one and no routing violation. The worst setup path was from the state register to the wait counter at the slow Liberty and from the strobe register to its output at the fast one, and the worst hold path the second stage of the EN synchronizer at both.
 
 ## CPU time of the benches
 

@@ -271,3 +271,15 @@ At ff, 85 C and 1.98 V the tank's common mode sits at 1.6 to 1.75 V, so the pmos
 With EN low the tail's drain switch is open, and the threshold's replica returns its current into the tail node, which nothing else sinks. The node charged to the supply (1.9797 V at ff), EN's overlap charge on the switch lifted it 13 mV above 8 ns after EN, and a dummy finger of the drawn NMOS pair with its gate on that node reached 1.993 V. A hold that pulls the node low is a tail for the core, so it must be current-limited. A 4/2 `nfet_01v8` from the tail node to VSS with its gate on CLEAR, on the clamped rail, saturates at 0.21 to 0.28 mA, above the replica's 0.10 to 0.12 mA, and holds the node at 0.74, 0.39 and 1.11 V (tt, ss, ff) with the core still. A 14/2 hold of 0.78 mA let the disabled core oscillate at tt with VCTRL at 1.6 V. At ff the tail node rises to at most 1.112 V after EN, the worst oxide is 1.9798 V on the DAC's switches, and VTH at the first strobe moved by less than 0.5 mV (stress and disabled benches on commits 9d1263f and 4fe6c13, and scratch runs of a forced code).
 
 While EN is low the two CLEAR switches on the detector's and the threshold's holds pull against their followers and take 0.46 to 0.77 mA, the largest share of the disabled supply current (disabled bench). They were left as they are.
+
+## Cause of the FAST that never rose
+
+The cause of the missing FAST lies in ngspice 45's `d_cosim`, not in the machine's load. The code model passes an output change on only when it differs from its own record of the outputs, and that record lives in event memory that `cm_event_alloc` grows with `realloc` and never initialises, so it starts with whatever the heap held. An output whose slot happens to hold ONE/STRONG loses its first rise. Valgrind on the cosimulation smoke deck flags the compare in the model's output code on memory allocated by that call. With ONE planted in FAST's slot (a small preload library, `make cosim-repro COSIM_RECORD=00100000`), the old design's system bench at tt gave the CI record exactly: DONE at 910 ns, FAST low throughout, the tail gate at 0.736 V and code 16. What sits in the slot depends on everything the process allocated before, including the deck's paths, so it changes with the clone and the deck. Without the planted value FAST rose in 12 of 12 runs of the logic alone and 12 of 12 beside four other ngspice runs, and in three whole system runs at tt, so the fault was not seen by load alone.
+
+The cosimulation wrapper now drives every output high for 1 ps at time 0 and then low, which writes the record before the logic acts, and the pulse shows as 3.2 mV at the bridges. With the same planted value the system bench then gave code 12, 1.158 V and 857 ns as before. FAST is also taken from a flop, set on the first clock edge after EN or after a CAL_EN restart and cleared on entering HOLD. That alone does not avoid the fault, but it removes the logic's only path from an input to an output without a clock edge. With FAST up to 20 ns later at EN, the start-up bench's record stopped on two time points closer than its 9 printed digits, so it now prints 15.
+
+## Comparator decision at the knee's common mode
+
+The decision bench now runs at each corner's knee common mode (DET at the knee of the staircases at the 2.440 GHz level, 0.92, 0.70 and 1.15 V at tt, ss and ff), from the clamped rail, with the clock from the logic's pin through the top's input network and buffer and the output through the top's buffer, and with the detector's and the replica's source impedances. At ss the drawn comparator then decided 39.9 ns after the strobe's edge at the pin, against the 30 ns that leave margin inside the 40 ns strobe, and its first strobe was read wrong. About 14 ns of that is the clock's network and buffer at -40 C. The rest was the input pair (`nfet_01v8`, 4/0.5), in weak inversion at 0.68 V, discharging the drawn cell's 28 fF latch nodes through itself (21.0 ns on the schematic). The pair is now `nfet_01v8_lvt`, which at 4/0.5 gave 22.5, 13.0 and 9.6 ns (ss, tt, ff) with no wrong decision.
+
+The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma (30 samples, extracted), over the 4 mV limit. Schematic sweeps gave 4.54, 3.71 and 3.10 mV at 4, 8 and 12 um a half, with the decision time almost unchanged. The pair is now 12 um a half, drawn as four 6 um fingers reading inp, inn, inn, inp, and the turned half reads inn, inp, inp, inn, so both sides share one centroid, where the earlier row read ABAB with the sides' centroids 0.79 um apart. `signoff run signoff/strongarm.toml` on commit a57f34e gave decisions of 13.0, 20.2 and 9.5 ns and no wrong decision, and `signoff sim signoff/vco.toml comparator --corner tt_027C_1v80 --samples 30` gave 3.56 mV sigma extracted (3.19 mV on the schematic). The cell grew to 80.8 x 31.1 um.
