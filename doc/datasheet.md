@@ -1,6 +1,6 @@
 # 2.4 GHz calibrated LC VCO: datasheet
 
-The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on SKY130. At enable a 5-bit search sets the tail current at the knee between the current-limited and voltage-limited regimes, where phase noise per unit of current is best, at VCTRL 0.9 V. The 2 nH coil (Q of 10) lies outside the drawn core. The synthesizer must hold VCTRL at 0.9 V from EN until DONE, with its loop open.
+The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on SKY130. At enable a 5-bit search sets the tail current at the knee between the current-limited and voltage-limited regimes, where phase noise per unit of current is best, with VCTRL where the synthesizer's loop holds the VCO in the band. The 2 nH coil (Q of 10) lies outside the drawn core. The synthesizer must hold VCTRL at its loop's level, with the loop open, from the start of a search (EN, or a rise of CAL_EN while EN is high) until DONE.
 
 ## Operating conditions
 
@@ -10,7 +10,7 @@ The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of 
 | temperature | -40 | 27 | 85 | C |
 | bias current into IREF | | 10 | | uA |
 | VCTRL, tuning | 0.2 | | 1.6 | V |
-| VCTRL during the search | | 0.9 | | V |
+| VCTRL during the search, at 2.440 GHz (code 16) | 0.40 (ss) | 0.55 (tt) | 0.72 (ff) | V |
 | search clock CLK | | 50 | | MHz |
 
 ## Performance
@@ -71,6 +71,6 @@ The search keeps the tail current at the knee of amplitude against current. The 
 
 ## Layout
 
-The drawn core holds xcp (409 um2), varactor (2873 um2), tail (9706 um2), comparator (2261 um2), peak detector (1517 um2) and threshold (15579 um2), and passes DRC and LVS. The areas are from the leaves' own `signoff run`s named in the README's layout section. The coil, the tail DAC, the bias and the interface cells are not drawn.
+The drawn core holds xcp (409 um2), varactor (2873 um2), tail (9706 um2), comparator (2515 um2), peak detector (1517 um2) and threshold (15579 um2), and passes DRC and LVS. The areas are from the leaves' own `signoff run`s named in the README's layout section. The coil, the tail DAC, the bias and the interface cells are not drawn.
 
 ![The six drawn leaves](core_layout.png)
