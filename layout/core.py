@@ -760,7 +760,7 @@ def quarter_turned(cell, resistor, x, y):
 
 
 # multiplier bars of the threshold: the lengths of xrmul and xrref in its schematic, retuned together with them
-MULTIPLIER_LENGTH = 31.8
+MULTIPLIER_LENGTH = 32.4
 REFERENCE_LENGTH = 161
 
 

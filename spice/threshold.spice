@@ -9,9 +9,9 @@ xmsrc top pweak vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=2 nf=240 ad=348 as=351 
 * 8/2 at 100 uA has the inversion level of the pair's 60/0.35 near the crest, and 16 um2 of gate
 xmrep top gate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
-* gate-source multiplier of 1.198 in one poly, so the ratio holds over corners
+* gate-source multiplier of 1.20 in one poly, so the ratio holds over corners
 * set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, see the design notes
-xrmul top gate vss sky130_fd_pr__res_high_po w=0.7 l=31.8
+xrmul top gate vss sky130_fd_pr__res_high_po w=0.7 l=32.4
 xrref gate tail vss sky130_fd_pr__res_high_po w=0.7 l=161
 xctop top vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

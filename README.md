@@ -97,7 +97,7 @@ Every digital input passes two RC poles of about 3 ns with a shunt, so its edges
 
 EN closes the switch. The logic raises FAST on the first clock edge after EN, whatever CAL_EN is, so the filter resistor is bypassed while the code moves, synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe. At ss the comparator decides 20 ns after the strobe's edge at the logic's pin, inside the 40 ns strobe. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low at EN's rise, code 0 is held and FAST falls 8 cycles after EN. A rise of CAL_EN while EN is high, after either, is synchronized in two flip-flops, taken as an edge and restarts the search from the most significant bit with FAST raised, and DONE falls until the new code is set. EN low at any time opens the tail switch and clears the logic, and the next rise starts again.
 
-VTH is the tail node plus 1.198 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2, its source on the tail node, 120 uA from IREF), shifted down by a follower that copies the detector's. The multiplier is a ratio of two poly bars, so it holds over the corners. As the code rises past the knee the tail node keeps falling while the crest stays pinned under VDD, so DET minus VTH rises 20 to 27 mV a code at the knee. The multiplier was set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, so that the search, which rounds down, lands within one code of the knee at each.
+VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2, its source on the tail node, 120 uA from IREF), shifted down by a follower that copies the detector's. The multiplier is a ratio of two poly bars, so it holds over the corners. As the code rises past the knee the tail node keeps falling while the crest stays pinned under VDD, so DET minus VTH rises 20 to 27 mV a code at the knee. The multiplier was set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, so that the search, which rounds down, lands within one code of the knee at each.
 
 ## Datasheet
 
@@ -107,7 +107,7 @@ The datasheet is `doc/datasheet.md`: operating conditions, the performance at th
 
 `layout/core.py` draws xcp, varactor, tail, strongarm, peak_det and threshold, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator, the detector and the threshold are built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
 
-The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (31.8 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted).
+The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (32.4 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted).
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The detector's and the threshold's followers must match, so the two cells are dr
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
 | threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.928, 0.848 and 0.976 V (tt, ss, ff) against 0.75 to 1.10 V, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's and the threshold's are from `signoff run` of their configurations on commit 05bfe9f, with the lvt input pair, the tail hold and the multiplier of 1.198, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's and the threshold's are from `signoff run` of their configurations on commit 05bfe9f, with the lvt input pair, the tail hold and the multiplier of 1.198 (32.4 um is 1.20), and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
 
 ![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 

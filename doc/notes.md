@@ -247,7 +247,15 @@ The first model runs put the amplitude 6.3% above the transistors' at tt (1.236 
 
 With VCTRL at 0.9 V the VCO ran near 2.58 GHz, above the band, and the threshold had been set there. The benches now find the VCTRL that tunes 2.440 GHz at code 16 (0.552, 0.403 and 0.715 V at tt, ss and ff) and run the search and the staircase there. With the old multiplier of 1.22 the calibration bench searched 14, 13 and 16 against knees of 12, 14 and 16 (tt, ss, ff), so tt missed by two codes, with knee margins of -0.46, 1.03 and 1.13 code (`signoff sim signoff/vco.toml calibration` at each corner on commit e70aa48, six leaves extracted).
 
-Moving VTH at the knee plus half a code onto DET would need it 54 mV lower at tt but 10 mV higher at ss and at ff. No term that moves monotonically with process, supply or temperature gives that, because ss and ff lie on opposite sides of tt in all three, and the knee itself is soft (the slope of amplitude against tail current falls about 4% a code there), so one multiplier must split the difference. From the same staircases, each code's replica gate-source voltage and DET minus VTH gave the margins for any multiplier, and the best single value, 1.20, predicted about 0.23 code at tt and ss. Run with 1.20 (commit f573071), the bench searched 13, 13 and 15, one code from each knee, with margins of 0.13, 0.36 and 0.55 code. The multiplier bar is now 31.8 um (1.198), which moves the typical and slow crossings toward each other by about 0.1 code. The margin stays under the plan's 0.5 code at tt and ss, while the row, one code, is met.
+Moving VTH at the knee plus half a code onto DET would need it 54 mV lower at tt but 10 mV higher at ss and at ff. No term that moves monotonically with process, supply or temperature gives that, because ss and ff lie on opposite sides of tt in all three, and the knee itself is soft (the slope of amplitude against tail current falls about 4% a code there), so one multiplier must split the difference. From the same staircases, each code's replica gate-source voltage and DET minus VTH gave the margins for any multiplier. Three multipliers were run:
+
+| multiplier bar | ratio | run | tt knee, searched, margin | ss | ff |
+|---|---|---|---|---|---|
+| 35.5 um | 1.22 | calibration bench at each corner, commit e70aa48 | 12, 14, -0.46 | 14, 13, 1.03 | 16, 16, 1.13 |
+| 32.4 um | 1.20 | the same, commit f573071 | 12, 13, 0.13 | 14, 13, 0.36 | 16, 15, 0.55 |
+| 31.8 um | 1.198 | clean-clone `.ci/run` on commit 372ebf8 | 12, 13, 0.25 | 14, 12, 0.23 | |
+
+The shorter bar was meant to share the margin between tt and ss, and its staircases did (crossings at 13.75 and 13.23), but at ss the search returned 12, under the staircase's crossing by more than 0.23 code. At ss VTH is still about 6 mV under its settled level at the first strobe (a forced-code run of the threshold), and the comparator at ss decides without error at 2 mV in its own bench, so the search reads lower there than the staircase, whose codes each settle for 100 ns. The bar is back at 32.4 um, where runs of the calibration bench at ss and tt with the present comparator searched 13 at both (`signoff sim signoff/vco.toml calibration` in a clone of commit 372ebf8 with the 32.4 um bar). The row, one code, is met at all three corners, but the margin stays near 0.1 to 0.4 code at tt and ss against the plan's 0.5, and it is listed as pending.
 
 ## Tail steps near the top of the DAC
 
