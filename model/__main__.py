@@ -22,14 +22,22 @@ def main():
     pair.RUNS = 2
     pair_runs = pair.start(env)
     tank_runs = tank.start(env)
+
+    # the loop holds the transistors, not the model, on the channel, so VCTRL comes from the
+    # whole vco as in the other benches, while the block runs go on
+    target = vcodeck.band_target()
+    vctrl = vcodeck.band_vctrl(env)
+
     codes = pair.finish(env, pair_runs)
     tk = tank.finish(env, tank_runs)
     print(f"model: coil {tk.coil.resistance:.3f} ohm, {tk.coil.inductance * 1e9:.4f} nH")
 
-    # VCTRL where the loop holds the channel, then amplitude at every code and the knee there
-    target = vcodeck.band_target()
-    vctrl = amplitude.band_level(codes[BAND_CODE], tk, target)
-    print(f"model: {target / 1e9:.4f} GHz at code {BAND_CODE} with VCTRL {vctrl:.4f} V")
+    # the model's own level for the channel, against the transistors'
+    own = amplitude.band_level(codes[BAND_CODE], tk, target)
+    print(f"model: {target / 1e9:.4f} GHz at code {BAND_CODE} with VCTRL {own:.4f} V on the model's tuning, "
+          f"{vctrl:.4f} V on the transistors'")
+
+    # amplitude at every code and the knee at the transistors' level
     operating = [amplitude.solve(code, tk, vctrl) for code in codes]
     print("model: code, amplitude V, frequency GHz, common mode V, tail node V, tail current mA")
     for op in operating:
@@ -70,7 +78,7 @@ def main():
     offsets = np.logspace(5, 7, 21)
     curves = {
         "corner": env["SIGNOFF_CORNER"], "searched_code": searched, "knee_code": knee_code,
-        "vctrl_band": vctrl, "band_hz": target,
+        "vctrl_band": vctrl, "vctrl_model": own, "band_hz": target,
         "codes": {name: [getattr(point, name) for point in operating]
                   for name in ("amplitude", "tail_current", "vtail", "vcm", "frequency")},
         "det": list(det), "vth": list(vth),
@@ -84,6 +92,7 @@ def main():
     Path(env["SIGNOFF_DIR"], "model.json").write_text(json.dumps(curves, indent=1, default=float))
 
     figure("vctrl_band_v", vctrl)
+    figure("vctrl_model_v", own)
     figure("knee_code", knee_code)
     figure("searched_code", searched)
     figure("amp_v", op.amplitude)

@@ -132,7 +132,7 @@ In `signoff/vco.toml` the six leaves have their layout keys, and their estimated
 |---|---|---|
 | `pair.py`, `describing.py` | fundamental current of the cross-coupled pairs against differential amplitude at every code, as a conductance and a capacitance | xcp with tail, tail DAC, bias and threshold, driven by a floating sine at 2.5 GHz whose amplitude steps from 0.15 to 2.1 V, eight cycles a step; the filtered gate is held at the reference, where it settles |
 | `tank.py` | conductance and capacitance of varactors, fixed bank and tank loads against amplitude, common mode and VCTRL, and the coil's series R and L | varactor, wires, divider inputs and peak detector driven about three common modes at nine VCTRL values, six of them across the band's levels; the coil by `.ac` |
-| `amplitude.py` | the amplitude at which the pairs' fundamental current meets the loss of tank and coil, and the frequency at which the coil resonates with pairs and tank, at every code; the VCTRL at which code 16 runs at the channel's frequency; the knee code by the calibration bench's rule | none |
+| `amplitude.py` | the amplitude at which the pairs' fundamental current meets the loss of tank and coil, and the frequency at which the coil resonates with pairs and tank, at every code; the VCTRL at which the model's code 16 runs at the channel's frequency; the knee code by the calibration bench's rule | three short whole-VCO runs at code 16 for the transistors' level |
 | `sense.py` | DET and VTH against code, and the search run on them | detector driven by each code's swing in turn (40 ns a code), threshold swept against the tail node |
 | `isf.py` | impulse sensitivity of the tank (a differential charge) and of the tail node | the whole VCO forced to the searched code, 16 impulses into each node at 16 phases of one cycle in one run, and a second run at twice the charge |
 | `noise.py` | noise current densities at 1 MHz and at the carrier | `.noise` of the pair, varactor and coil at 16 phases of the swing, and of the tail with its filter, reference, DAC and bias, and of the threshold's sense network, into the tail node |
@@ -140,7 +140,7 @@ In `signoff/vco.toml` the six leaves have their layout keys, and their estimated
 
 The phase noise follows Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (the section on the impulse sensitivity function). For each source the white term is the cycle mean of its density times the square of its node's sensitivity, and the flicker term is the square of the cycle mean of the sensitivity times the root of its flicker density, so flicker noise enters through the function's mean. The sum over sources, divided by 2(2 pi df)^2, is the phase noise at the offset df. The densities come from `.noise`, because ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so the result is an estimate, and the bench says so where it prints it. VCTRL is driven from a noiseless source.
 
-The model finds its own level of VCTRL for the channel (2.440 GHz unless the run sets `f_band_ghz`) on its own tuning curve at code 16, as the benches find theirs on the transistors, and takes every code, the search, the impulse runs and the noise runs there. Its level differs from the transistors' by up to 37 mV (0.678 against 0.715 V at ff), so the whole VCO of its impulse runs oscillates up to 25 MHz from the channel (2.415 GHz at ff), which the bench prints.
+The model holds VCTRL where the whole VCO at code 16 runs at the channel's frequency (2.440 GHz unless the run sets `f_band_ghz`), found from three short runs as the other benches find it, because the loop holds the transistors, not the model, on the channel. Every code, the search, the impulse runs and the noise runs are taken there. The bench also prints the level that the model's own tuning curve gives (`vctrl_model_v`), which differs from the transistors' by up to 73 mV (0.476 against 0.403 V at ss in the clean-clone run on commit 372ebf8, where the model still used its own level and its impulse runs oscillated at 2.486 GHz).
 
 `model.amp_error_pct` compares the model's differential amplitude at its own searched code, not the transistors' searched code, with the amplitude of the whole VCO forced to that code, read from the impulse run in the 20 ns before its first impulse. The bench also prints the model's knee code, searched code, tuning ends and K_VCO, each source's white and flicker share, and the ratio of the phase shifts at twice the charge to those at the charge (`isf_linearity_tank`, `isf_linearity_tail`), which is near 2 when each impulse is small enough.
 

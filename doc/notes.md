@@ -291,3 +291,11 @@ The cosimulation wrapper now drives every output high for 1 ps at time 0 and the
 The decision bench now runs at each corner's knee common mode (DET at the knee of the staircases at the 2.440 GHz level, 0.92, 0.70 and 1.15 V at tt, ss and ff), from the clamped rail, with the clock from the logic's pin through the top's input network and buffer and the output through the top's buffer, and with the detector's and the replica's source impedances. At ss the drawn comparator then decided 39.9 ns after the strobe's edge at the pin, against the 30 ns that leave margin inside the 40 ns strobe, and its first strobe was read wrong. About 14 ns of that is the clock's network and buffer at -40 C. The rest was the input pair (`nfet_01v8`, 4/0.5), in weak inversion at 0.68 V, discharging the drawn cell's 28 fF latch nodes through itself (21.0 ns on the schematic). The pair is now `nfet_01v8_lvt`, which at 4/0.5 gave 22.5, 13.0 and 9.6 ns (ss, tt, ff) with no wrong decision.
 
 The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma (30 samples, extracted), over the 4 mV limit. Schematic sweeps gave 4.54, 3.71 and 3.10 mV at 4, 8 and 12 um a half, with the decision time almost unchanged. The pair is now 12 um a half, drawn as four 6 um fingers reading inp, inn, inn, inp, and the turned half reads inn, inp, inp, inn, so both sides share one centroid, where the earlier row read ABAB with the sides' centroids 0.79 um apart. `signoff run signoff/strongarm.toml` on commit a57f34e gave decisions of 13.0, 20.2 and 9.5 ns and no wrong decision, and `signoff sim signoff/vco.toml comparator --corner tt_027C_1v80 --samples 30` gave 3.56 mV sigma extracted (3.19 mV on the schematic). The cell grew to 80.8 x 31.1 um.
+
+## Knee at the low channel at ff
+
+`make channels` on commit 1464438 searched 15 against a knee of 18 at 2.402 GHz at ff, while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15.8 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The case is listed as pending.
+
+## Model off the channel at ss
+
+In the first model runs at the 2.440 GHz level the model took VCTRL from its own tuning curve: 0.562, 0.476 and 0.678 V at tt, ss and ff, against 0.552, 0.403 and 0.715 V from the transistors (clean-clone `.ci/run` on commit 372ebf8). Its impulse runs, which force the whole VCO to the model's searched code at that VCTRL, then oscillated at 2.445, 2.486 and 2.415 GHz, so at ss the phase noise was estimated 46 MHz above the channel. The varactors' capacitance against VCTRL is steep in the band, and a tank run at a 1% different capacitance moves the level by tens of millivolts. The model now holds VCTRL where the whole VCO at code 16 runs at the channel, found as the other benches find it, and prints its own level beside it.
