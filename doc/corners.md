@@ -34,7 +34,7 @@ In the run on commit 289c3a0 the calibration bench at tt and ss ran past its 30-
 | 2.480 GHz, ss | 0.510 V | 13 | 12 | 12.56 | 0.56 | 23.8 mV | 11, 11 | -115.2 dBc/Hz |
 | 2.480 GHz, ff | 0.792 V | 15 | 14 | 15.01 | 1.01 | 28.3 mV | 17, 14 | -121.2 dBc/Hz |
 
-The margin is as defined under Knee margin, and the slope is DET minus VTH from the knee to the next code. The model's own levels of VCTRL were 0.482, 0.393 and 0.599 V at 2.402 GHz and 0.649, 0.570 and 0.762 V at 2.480 GHz (tt, ss, ff). The search is within one code of the knee at five of the six, and misses at 2.402 GHz at ff, where the knee moves up to code 18 (16 at 2.440 GHz and 15 at 2.480 GHz) while the crossing stays near 15.8. At ff the knee moves three codes over the band, about twice as far as at tt and ss, and the threshold, which has no term for frequency, does not follow it. The phase noise meets the specification's -112 dBc/Hz at every channel and corner, and the stretch's -118 dBc/Hz at four of the six.
+The margin is as defined under Knee margin, and the slope is DET minus VTH from the knee to the next code. At that commit the model still took VCTRL from its own tuning curve, 0.482, 0.393 and 0.599 V at 2.402 GHz and 0.649, 0.570 and 0.762 V at 2.480 GHz (tt, ss, ff), so its knee, searched code and phase noise are at those levels rather than at the transistors' (design notes, Model off the channel at ss). The search is within one code of the knee at five of the six, and misses at 2.402 GHz at ff, where the knee moves up to code 18 (16 at 2.440 GHz and 15 at 2.480 GHz) while the crossing stays near 15.8. At ff the knee moves three codes over the band, about twice as far as at tt and ss, and the threshold, which has no term for frequency, does not follow it. The phase noise meets the specification's -112 dBc/Hz at every channel and corner, and the stretch's -118 dBc/Hz at four of the six.
 
 ## Crossings
 
