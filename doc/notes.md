@@ -299,3 +299,7 @@ The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma
 ## Model off the channel at ss
 
 In the first model runs at the 2.440 GHz level the model took VCTRL from its own tuning curve: 0.562, 0.476 and 0.678 V at tt, ss and ff, against 0.552, 0.403 and 0.715 V from the transistors (clean-clone `.ci/run` on commit 372ebf8). Its impulse runs, which force the whole VCO to the model's searched code at that VCTRL, then oscillated at 2.445, 2.486 and 2.415 GHz, so at ss the phase noise was estimated 46 MHz above the channel. The varactors' capacitance against VCTRL is steep in the band, and a tank run at a 1% different capacitance moves the level by tens of millivolts. The model now holds VCTRL where the whole VCO at code 16 runs at the channel, found as the other benches find it, and prints its own level beside it.
+
+## Phase noise in band against the stretch
+
+At the 2.440 GHz level the model estimated -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8, with the model at its own level of VCTRL), against the specification's -112 and the stretch's -118. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure (-119.6 and -119.2 dBc/Hz of it), and the next shares are the pairs' and the tail's white noise near -127 dBc/Hz. Meeting -118 at ff needs the tail's flicker share about 0.7 dB lower, which more gate area in the tail device and the reference (a longer channel at the same W/L) would give. No such change was tried, because it moves the tail's output current near the knee, and the search's margin at tt and ss is a tenth to a third of a code. The stretch row is printed and gates nothing.
