@@ -136,12 +136,12 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - The decision bench ran at 0.9 V common mode from the full supply with ideal clock edges, while in the VCO at ss DET and VTH sit near 0.70 V, the comparator runs from the clamped rail and its clock passes the input network. It decided 18 to 25 ns after its clock there.
      - serious
      - The decision bench runs at each corner's knee common mode (0.92, 0.70 and 1.15 V from the staircases), from the rail, with the clock and the output through the top's networks and buffers, and a row holds its decision time under 30 ns, inside the 40 ns strobe. At ss the drawn comparator first decided in 39.9 ns, so its input pair is now ``nfet_01v8_lvt`` (design notes, Comparator decision at the knee's common mode).
-     - Decision bench of the strongarm configuration, every corner (decision and decision_time rows), and the offset row at the typical knee's common mode.
+     - Decision bench of the strongarm configuration, every corner (decision and decision_time rows): 13.0, 20.2 and 9.5 ns (tt, ss, ff) with no wrong decision after the lvt pair was widened to 12 um a half for its offset. Offset row at the typical knee's common mode: 3.56 mV sigma (``signoff run signoff/strongarm.toml`` and ``signoff sim signoff/vco.toml comparator --samples 30`` on commit a57f34e).
    * - T5
      - No fixed calibration level is in band at both ss and ff: the 2.440 GHz level moves from 0.40 to 0.72 V over the corners of the limits.
      - fatal
      - The search runs at the VCTRL that the loop holds. A rise of CAL_EN while EN is high starts a new search from the most significant bit, with FAST raised again, and sets the code within 1 us of the rise.
-     - Logic bench, with a CAL_EN rise in hold after a search and after a code-0 start, during a search and with EN low. Calibration bench playing the loop (T2).
+     - Logic bench, with a CAL_EN rise in hold after a search and after a code-0 start, during a search and with EN low, and a CAL_EN fall in hold: no failure, and the planted fault ``logic_keeps_wrong_bit`` gives 146. Calibration bench playing the loop (T2).
    * - T6
      - AC coupling to centre the tuning curve on 0.9 V needs a gate bias near 1.45 V, and a 0.6 V swing then takes the gate to about 2.05 V against a bulk at VSS.
      - serious
