@@ -30,29 +30,30 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from the whole `signoff run signoff/vco.toml` in the CI run on commit d4ef24e (`.ci/run` on a clean clone, alone on the 8 cores), with xcp, tail, comparator, peak detector and threshold extracted from their layout with parallel fingers merged, the varactor extracted finger by finger, and the tail DAC, bias, rail and coil as schematic (signoff calls such a run schematic while any leaf is undrawn). The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
+The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/run` on a clean clone of commit 170a9bc, with an empty HOME, which shared the 8 cores with other runs for its first 25 minutes. xcp, tail, comparator, peak detector and threshold were simulated from their extracted layout with parallel fingers merged, the varactor from its extraction finger by finger, and the tail DAC, bias, rail and coil as schematic, which is why signoff calls each row "met on the schematic". Every bench that searches held VCTRL where code 16 runs at 2.440 GHz, 0.552, 0.403 and 0.715 V at tt, ss and ff. The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
-| function_typical, function (`amp_v`) | at least 0.6 V | 1.158 V | 1.153 V | 1.188 V | met |
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.129 V | 1.149 V | 1.136 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
-| supply_current (`idd_ma`) | at most 8 mA | 3.11 mA | | | met at tt, the only corner it bounds |
-| startup (`t90_ns`) | at most 200 ns | 25.7 ns | 41.8 ns | 25.3 ns | met |
-| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.255 GHz | 2.341 GHz | 2.235 GHz | met |
-| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.617 GHz | 2.573 GHz | 2.654 GHz | met |
-| calibration (`code_error`) | at most 1 code | 1 (knee 13, searched 12) | 0 (knee 11, searched 11) | 1 (knee 14, searched 15) | met, knee margins 0.75, 1.21 and 0.90 codes |
-| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.73 mV | | | met |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | not measured (1.9053 V in `signoff sim` of the bench alone on the same circuit) | 1.831 V | 1.9928 V | missed at ff, pending; in the whole run FAST never rose in the search at tt (design notes) |
-| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.248 code | | | met |
-| phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | met |
-| phase_noise_stretch | at most -118 dBc/Hz | -115.13 dBc/Hz | -115.11 dBc/Hz | -124.06 dBc/Hz | stretch, met at ff only, gates nothing |
-| model_agreement (`amp_error_pct`) | at most 5% | 2.33% | 2.53% | 2.81% | met, at the model's searched code (12, 11, 14), which at ff is one under the transistors' 15 |
+| supply_current (`idd_ma`) | at most 8 mA | 3.28 mA | | | met at tt, the only corner it bounds |
+| startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 25.3 ns | 33.2 ns | 22.0 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.259 GHz | 2.345 GHz | 2.235 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.613 GHz | 2.563 GHz | 2.654 GHz | met |
+| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.13, 0.36 and 0.55 code against the plan's 0.5, pending |
+| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.56 mV | | | met |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.8673 V | 1.8323 V | 1.9798 V | met |
+| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.210 code | | | met |
+| disabled_swing, the project's own (`swing_mv`) | at most 10 mV | 8e-12 mV | 5e-11 mV | 6e-10 mV | met |
+| phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -126.20 dBc/Hz | -120.97 dBc/Hz | -118.96 dBc/Hz | met |
+| phase_noise_stretch | at most -118 dBc/Hz | -126.20 dBc/Hz | -120.97 dBc/Hz | -118.96 dBc/Hz | stretch, met, gates nothing |
+| model_agreement (`amp_error_pct`) | at most 5% | 1.26% | 1.05% | 2.92% | met, at the model's searched code (13, 12, 14) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
-| flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 10.106 ns, 11.66 ns | | | met, slow and fast Liberty, routed and extracted |
-| flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.338 ns, 0.235 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 11.397 ns, 15.278 ns | | | met, slow and fast Liberty, routed and extracted |
+| flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.299 ns, 0.230 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
-The planted faults (`logic_keeps_wrong_bit`, `startup_floor_width` and `tail_filter_tap`, the last failing the phase-noise row from the rebuilt layout) were all caught in that run, and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. The knee margins at all seven corners, the crossing runs and the runs with IREF 10% low and high are in the corner record (`doc/corners.md`, Corners and crossings); they were made before the tail filter and the strobe changed and were not repeated. Rows that are not met are listed, with their best figure and the reason, in `signoff/pending`.
+The leaves' own configurations gave SIGNOFF PASS for peak_det, strongarm, tail, threshold and varactor in the same run, and xcp stays open on its negative-conductance row (pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31, and the tail node, now held under the rail while EN is low, rose at most 7 mV after EN at every corner. The stress bench's search raised FAST and gave its figure at every corner. FAULTS_PLACEHOLDER Rows and cases that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
 ## Commands
 

@@ -302,4 +302,4 @@ In the first model runs at the 2.440 GHz level the model took VCTRL from its own
 
 ## Phase noise in band against the stretch
 
-At the 2.440 GHz level the model estimated -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8, with the model at its own level of VCTRL), against the specification's -112 and the stretch's -118. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure (-119.6 and -119.2 dBc/Hz of it), and the next shares are the pairs' and the tail's white noise near -127 dBc/Hz. Meeting -118 at ff needs the tail's flicker share about 0.7 dB lower, which more gate area in the tail device and the reference (a longer channel at the same W/L) would give. No such change was tried, because it moves the tail's output current near the knee, and the search's margin at tt and ss is a tenth to a third of a code. The stretch row is printed and gates nothing.
+With the model at its own level of VCTRL the estimate was -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8), under the stretch's -118 at ss and ff. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure, and its share moves by several dB with VCTRL because the varactors' slope changes across the band. At the transistors' level (design notes, Model off the channel at ss) the same model gave -126.2, -121.0 and -119.0 dBc/Hz (clean-clone `.ci/run` on commit 170a9bc), with the tail's flicker share at -141.2, -123.2 and -121.0 dBc/Hz, so the stretch is met at the three corners of the limits at 2.440 GHz. No circuit change was made for it. At the edge channels the model, still at its own level there, gave -116.3 dBc/Hz at 2.402 GHz at ff and -115.2 at 2.480 GHz at ss (corner record, Channels), under the stretch.
