@@ -6,6 +6,8 @@ The corners of the limits are tt (27 C, 1.80 V), ss (-40 C, 1.62 V, passives hig
 
 The margin is the distance in codes from the fractional crossing of DET against VTH in the calibration staircase to the nearer edge of the window that keeps the searched code within one code of the knee, so 0.5 is the target and 1.5 the most. The slope is DET minus VTH from the knee code to the next.
 
+The first six rows are the earlier design's, searched at VCTRL 0.9 V above the band. The three rows at 2.440 GHz are the present design's, and the last four the crossings of an older staircase study.
+
 | corner | knee | crossing | searched | margin | slope | run |
 |---|---|---|---|---|---|---|
 | tt | 13 | 12.95 | 13 | 0.95 | 28.7 mV | calibration bench, multiplier 1.23, xcp, varactor, tail and comparator extracted (attempt 9 of the design notes) |
@@ -14,6 +16,9 @@ The margin is the distance in codes from the fractional crossing of DET against 
 | tt | 13 | 12.75 | 12 | 0.75 | 28.8 mV | CI run of `.ci/run` on commit e79e95a, multiplier 1.22, six leaves extracted |
 | ss | 11 | 11.78 | 12 | 1.22 | 29.5 mV | same run |
 | ff | 14 | 15.10 | 15 | 0.90 | 28.2 mV | `signoff run signoff/vco.toml` on commit 289c3a0, multiplier 1.22, six leaves extracted |
+| tt, 2.440 GHz (VCTRL 0.552 V) | 12 | 13.87 | 13 | 0.13 | 27.4 mV | clean-clone `.ci/run` on commit 170a9bc, multiplier 1.20 (32.4 um bar), six leaves extracted, VCTRL where code 16 runs at 2.440 GHz |
+| ss, 2.440 GHz (0.403 V) | 14 | 13.36 | 13 | 0.36 | 20.5 mV | same run |
+| ff, 2.440 GHz (0.715 V) | 16 | 15.55 | 15 | 0.55 | 26.4 mV | same run |
 | ss, 1.98 V, passives high | 11 | 11.49 | | 1.49 | 30.7 mV | staircase study, attempt 6, schematic |
 | ff, 1.62 V, passives low | 18 | 15.63 | | -1.37 | 15.2 mV | same study |
 | ss, 1.62 V, passives low | 10 | 10.61 | | 1.39 | 29.3 mV | same study |
