@@ -53,7 +53,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.299 ns, 0.230 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
-The leaves' own configurations gave SIGNOFF PASS for peak_det, strongarm, tail, threshold and varactor in the same run, and xcp stays open on its negative-conductance row (pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31, and the tail node, now held under the rail while EN is low, rose at most 7 mV after EN at every corner. The stress bench's search raised FAST and gave its figure at every corner. FAULTS_PLACEHOLDER Rows and cases that are not met are listed, with their best figure and the reason, in `signoff/pending`.
+`signoff run signoff/vco.toml` ended SIGNOFF PASS in that run (spec group 2164 s, its three faults 724 s). The leaves' own configurations gave SIGNOFF PASS for peak_det, strongarm, tail, threshold and varactor, and xcp stays open on its negative-conductance row (pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31, and the tail node, now held under the rail while EN is low, rose at most 7 mV after EN at every corner. The stress bench's search raised FAST and gave its figure at every corner. The planted faults were caught in the same run: `logic_keeps_wrong_bit` gave 146 failures of the logic bench, `startup_floor_width` left the core unstarted at every corner (t90 beyond the 547 ns record), and `tail_filter_tap`, rebuilt from its patched layout, took the model's phase noise at ss to -107.9 dBc/Hz (-123.0 at tt), and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. Rows and cases that are not met are listed, with their best figure and the reason, in `signoff/pending`.
 
 ## Commands
 
@@ -153,24 +153,23 @@ In `signoff sim signoff/vco.toml flow --corner tt_027C_1v80` on commit de4d2eb, 
 
 ## CPU time of the benches
 
-The system, start-up, tuning, calibration and stress rows are from the runs on commit da5ce3c, each bench run alone at tt_027C_1v80 through `signoff sim`, one ngspice thread a run, beside other work on the 8 cores. The flow row is from `signoff sim signoff/vco.toml flow` on commit 2f3f785, beside other work, with two threads. The comparator, tracking and logic rows are from the older run, when the eight benches were started together beside two other ngspice runs, so their wall times overlap and are longer than alone.
+The first table gives each bench's wall time in the clean-clone `.ci/run` on commit 170a9bc, from the times of the files in its run folders. signoff ran the benches of the three corners side by side, and for the run's first 25 minutes another clean-clone run and other work shared the 8 cores too (a load of 15 to 20), so these wall times are several times those of a bench alone and overlap each other. CPU times per bench were not recorded in that run.
 
-| bench | runs at tt | wall time | CPU time |
-|---|---|---|---|
-| system | 1 whole-VCO run of 1.42 us with the logic | 168 s | 148 s |
-| startup | 1 whole-VCO run of 0.6 us with the logic | 72 s | 59 s |
-| tuning | 1 search, then 2 runs of 0.4 us | 180 s | 214 s |
-| calibration | 1 search and a staircase of 3.3 us | 285 s | 411 s |
-| stress | 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 134 s | 200 s |
-| comparator | 30 mismatch samples | 212 s | 582 s |
-| tracking | 30 mismatch samples | 200 s | 501 s |
-| logic | Icarus, both testbenches | 2.2 s | 1.3 s |
-| flow | the stock flow, then one timing session at each Liberty corner | 93 s | 111 s |
-| model | 2 pair runs of 16 codes, 2 tank runs, 1 detector and threshold run, then 2 whole-VCO impulse runs of 448 ns and 2 `.noise` runs side by side | 226 s | 492 s |
+| bench | runs at each corner | wall time in CI, tt, ss, ff |
+|---|---|---|
+| system | the VCTRL of 2.440 GHz (3 runs of 160 ns at code 16, two at a time), then 1 whole-VCO run of 1.42 us with the logic | 804, 869, 804 s |
+| startup | 2 whole-VCO runs of 0.6 us with the logic, VCTRL 0.2 and 1.6 V | 338, 350, 331 s |
+| tuning | the VCTRL of 2.440 GHz, 1 search, then 2 runs of 0.4 us | 918, 1026, 746 s |
+| calibration | the VCTRL of 2.440 GHz, then 1 search and a staircase of 3.3 us side by side | 1247, 1228, 1130 s |
+| stress | the VCTRL of 2.440 GHz, 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 681, 758, 700 s |
+| disabled | 1 whole-VCO run of 0.4 us with EN low | 66, 67, 69 s |
+| model | the VCTRL of 2.440 GHz beside 2 pair and 3 tank runs, 1 detector and threshold run, 2 whole-VCO impulse runs of 448 ns (run again once at the measured period when the first period misses) and 2 `.noise` runs | 783, 742, 376 s |
+| comparator | 30 mismatch samples at tt | 20 to 27 s a sample |
+| chain | 30 mismatch samples at tt | 66 to 84 s a sample |
+| logic | Icarus, both testbenches | 1 s |
+| flow | the stock flow, then one timing session at each Liberty corner | 149 s |
 
-These times are from the schematic, except the model's, which is from `signoff sim signoff/vco.toml model --corner tt_027C_1v80` on commit 32b3d17 with the six leaves extracted, alone on the 8 cores but for one helper's runs, and counts signoff's own preparation; its two impulse runs took 255 s of CPU time together. The whole `.ci/run` on a clean clone of commit d4ef24e, alone on the 8 cores, took 32.7 minutes of wall time and 220 minutes of CPU time, of which the whole-VCO sign-off's spec group took 1427 s of wall time and its three faults 471 s, over the 30 minutes that CI aims at because the model runs at three corners and again under its fault.
-
-The whole `signoff run` of the older design (three corners, the mismatch samples and both faults) took 513 s of wall time and 3593 s of CPU time. It was not repeated on the present design.
+Measured alone or nearly so: finding the VCTRL of 2.440 GHz took 58 s of wall time and 83 s of CPU time at tt (the three short runs through `benches/vcodeck.py` on commit e70aa48), and the disabled bench 55 s and 52 s at tt. The older table of one bench at a time at tt (commit da5ce3c, schematic) gave 148 s of CPU time for the system bench, 214 s for tuning, 411 s for calibration, 200 s for stress and 492 s for the model, before each gained the three short runs. The whole `.ci/run` on commit 170a9bc took 52.7 minutes of wall time and 302 minutes of CPU time, the first 25 minutes beside other work, over the 30 minutes that CI aims at, because every searching bench now finds its VCTRL itself, start-up runs at both VCTRL ends, and the model runs at three corners and again under its fault. The whole `.ci/run` on commit d4ef24e, before this change and alone on the 8 cores, took 32.7 minutes.
 
 ## Files
 
