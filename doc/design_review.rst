@@ -126,7 +126,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - The search ran at VCTRL 0.9 V, where the VCO runs near 2.58 GHz, 140 MHz above the band. The knee moves with VCTRL, and a search at the band's level with the threshold set at 0.9 V returned 14 against a knee of 12 at tt.
      - fatal
      - Every bench that searches plays the loop: three short runs at code 16 find the VCTRL that tunes 2.440 GHz at the bench's corner, and the search and the staircase run there. The threshold's multiplier was set again from staircases at that level, from 1.22 to 1.20 (design notes, Threshold at the frequency of use). The channels at 2.402 and 2.480 GHz are the ``make channels`` target, recorded in the corner record.
-     - Calibration bench, every corner (calibration row). With the multiplier of 1.22 it searched 14, 13 and 16 against knees of 12, 14 and 16 (tt, ss, ff), and with 1.20 it searched 13, 13 and 15, each one code from the knee, with margins of 0.13, 0.36 and 0.55 code (``signoff sim signoff/vco.toml calibration`` on commits e70aa48 and f573071).
+     - Calibration bench, every corner (calibration row). With the multiplier of 1.22 it searched 14, 13 and 16 against knees of 12, 14 and 16 (tt, ss, ff), and with 1.20 it searched 13, 13 and 15, each one code from the knee, with margins of 0.13, 0.36 and 0.55 code (``signoff sim signoff/vco.toml calibration`` on commits e70aa48 and f573071), the same in the clean-clone run on commit 170a9bc. A 31.8 um bar searched 12 against 14 at ss (design notes). The margin stays under the plan's 0.5 code at tt and ss, and at 2.402 GHz at ff the search missed by three codes (``make channels``), both pending.
    * - T3
      - Start-up at code 0, ff, VCTRL 0.2 V settles at 0.134 V differential peak, because the pairs get the floor less the threshold's replica current at the bottom of the tuning range, while the pair bench fed an ideal 1 mA at 2.44 GHz.
      - serious

@@ -117,9 +117,9 @@ The detector's and the threshold's followers must match, so the two cells are dr
 | tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the two filter capacitors and the resistor's 64 bars in one row to the left | 280.0 x 34.7 um | 9706 um2 | 531 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, lvt input pair in four fingers a half reading inp, inn, inn, inp, so the two sides share one centroid | 80.8 x 31.1 um | 2515 um2 | 215 fF | at +-2 mV about each corner's knee common mode, no wrong decision and a decision 13.0, 20.2 and 9.5 ns (tt, ss, ff) after the strobe's edge at the logic's pin, against 30 ns, met |
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
-| threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.928, 0.848 and 0.976 V (tt, ss, ff) against 0.75 to 1.10 V, met |
+| threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.931, 0.849 and 0.979 V (tt, ss, ff) against 0.75 to 1.10 V, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's and the threshold's are from `signoff run` of their configurations on commit 05bfe9f, with the lvt input pair, the tail hold and the multiplier of 1.198 (32.4 um is 1.20), and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's figures are from `signoff run signoff/strongarm.toml` on commit 05bfe9f, with the lvt input pair, the threshold's from `signoff run signoff/threshold.toml` in the clean-clone run on commit 170a9bc, with the tail hold and the 32.4 um multiplier bar, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.4 um is 1.20), and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
 
 ![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
 
