@@ -28,18 +28,18 @@ In the run on commit 289c3a0 the calibration bench at tt and ss ran past its 30-
 
 ## Channels
 
-`make channels` runs the calibration and model benches at the three corners with VCTRL held where code 16 tunes the edge channels, 2.402 and 2.480 GHz, as the loop would hold it. The run below is `make channels` on commit 1464438, with the six drawn leaves extracted and the rest schematic, three runs at a time beside other work, and every run finished within its limit. It was made with the 31.8 um multiplier bar. The present bar of 32.4 um raises VTH, which moves each staircase crossing about 0.1 code higher and can move a searched code by one; the knee codes, the levels of VCTRL and the model's knee do not depend on it. The 2.440 GHz level is in the sign-off run (Results in the README).
+`make channels` runs the calibration and model benches at the three corners with VCTRL held where code 16 tunes the edge channels, 2.402 and 2.480 GHz, as the loop would hold it. The run below is `make channels` on commit cfc5dcd (32.4 um multiplier bar, the model at the transistors' level of VCTRL), with the six drawn leaves extracted and the rest schematic, three runs at a time, and every run finished within its limit. The 2.440 GHz level is in the sign-off run (Results in the README).
 
 | channel, corner | VCTRL | knee | searched | crossing | margin | slope | model's knee, searched | phase noise at 1 MHz, model |
 |---|---|---|---|---|---|---|---|---|
-| 2.402 GHz, tt | 0.474 V | 13 | 14 | 14.14 | 0.86 | 27.4 mV | 14, 13 | -122.7 dBc/Hz |
-| 2.402 GHz, ss | 0.314 V | 14 | 13 | 13.71 | 0.71 | 20.3 mV | 12, 12 | -121.4 dBc/Hz |
-| 2.402 GHz, ff | 0.644 V | 18 | 15 | 15.83 | -1.17 (missed, 3 codes) | 26.3 mV | 16, 15 | -116.3 dBc/Hz |
-| 2.480 GHz, tt | 0.640 V | 12 | 13 | 13.31 | 0.69 | 27.9 mV | 14, 12 | -123.4 dBc/Hz |
-| 2.480 GHz, ss | 0.510 V | 13 | 12 | 12.56 | 0.56 | 23.8 mV | 11, 11 | -115.2 dBc/Hz |
-| 2.480 GHz, ff | 0.792 V | 15 | 14 | 15.01 | 1.01 | 28.3 mV | 17, 14 | -121.2 dBc/Hz |
+| 2.402 GHz, tt | 0.474 V | 13 | 14 | 14.26 | 0.74 | 27.4 mV | 14, 13 | -122.1 dBc/Hz |
+| 2.402 GHz, ss | 0.314 V | 14 | 13 | 13.84 | 0.84 | 20.3 mV | 13, 13 | -126.1 dBc/Hz |
+| 2.402 GHz, ff | 0.644 V | 18 | 15 | 15.94 | -1.06 (missed, 3 codes) | 26.4 mV | 16, 14 | -116.6 dBc/Hz |
+| 2.480 GHz, tt | 0.640 V | 12 | 13 | 13.42 | 0.58 | 27.8 mV | 14, 12 | -123.8 dBc/Hz |
+| 2.480 GHz, ss | 0.510 V | 13 | 12 | 12.70 | 0.70 | 23.8 mV | 11, 11 | -116.4 dBc/Hz |
+| 2.480 GHz, ff | 0.792 V | 15 | 15 | 15.12 | 1.12 | 28.4 mV | 17, 14 | -122.8 dBc/Hz |
 
-The margin is as defined under Knee margin, and the slope is DET minus VTH from the knee to the next code. At that commit the model still took VCTRL from its own tuning curve, 0.482, 0.393 and 0.599 V at 2.402 GHz and 0.649, 0.570 and 0.762 V at 2.480 GHz (tt, ss, ff), so its knee, searched code and phase noise are at those levels rather than at the transistors' (design notes, Model off the channel at ss). The search is within one code of the knee at five of the six, and misses at 2.402 GHz at ff, where the knee moves up to code 18 (16 at 2.440 GHz and 15 at 2.480 GHz) while the crossing stays near 15.8. At ff the knee moves three codes over the band, about twice as far as at tt and ss, and the threshold, which has no term for frequency, does not follow it. The phase noise meets the specification's -112 dBc/Hz at every channel and corner, and the stretch's -118 dBc/Hz at four of the six.
+The margin is as defined under Knee margin, and the slope is DET minus VTH from the knee to the next code. The search is within one code of the knee at five of the six, and misses at 2.402 GHz at ff, where the knee moves up to code 18 (16 at 2.440 GHz and 15 at 2.480 GHz) while the crossing stays near 15.9. At ff the knee moves three codes over the band, about twice as far as at tt and ss, and the threshold, which has no term for frequency, does not follow it. The phase noise meets the specification's -112 dBc/Hz at every channel and corner, and the stretch's -118 dBc/Hz at four of the six (missed at 2.402 GHz at ff and 2.480 GHz at ss). An earlier run on commit 1464438, with the 31.8 um bar and the model at its own level of VCTRL, gave the same knees and searched codes but for 15 against 14 at 2.480 GHz at ff.
 
 ## Crossings
 

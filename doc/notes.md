@@ -294,7 +294,7 @@ The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma
 
 ## Knee at the low channel at ff
 
-`make channels` on commit 1464438 searched 15 against a knee of 18 at 2.402 GHz at ff, while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15.8 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The case is listed as pending.
+`make channels` on commit cfc5dcd searched 15 against a knee of 18 at 2.402 GHz at ff (the same on commit 1464438 with the 31.8 um bar), while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15 to 16 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The case is listed as pending.
 
 ## Model off the channel at ss
 
@@ -302,4 +302,4 @@ In the first model runs at the 2.440 GHz level the model took VCTRL from its own
 
 ## Phase noise in band against the stretch
 
-With the model at its own level of VCTRL the estimate was -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8), under the stretch's -118 at ss and ff. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure, and its share moves by several dB with VCTRL because the varactors' slope changes across the band. At the transistors' level (design notes, Model off the channel at ss) the same model gave -126.2, -121.0 and -119.0 dBc/Hz (clean-clone `.ci/run` on commit 170a9bc), with the tail's flicker share at -141.2, -123.2 and -121.0 dBc/Hz, so the stretch is met at the three corners of the limits at 2.440 GHz. No circuit change was made for it. At the edge channels the model, still at its own level there, gave -116.3 dBc/Hz at 2.402 GHz at ff and -115.2 at 2.480 GHz at ss (corner record, Channels), under the stretch.
+With the model at its own level of VCTRL the estimate was -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8), under the stretch's -118 at ss and ff. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure, and its share moves by several dB with VCTRL because the varactors' slope changes across the band. At the transistors' level (design notes, Model off the channel at ss) the same model gave -126.2, -121.0 and -119.0 dBc/Hz (clean-clone `.ci/run` on commit 170a9bc), with the tail's flicker share at -141.2, -123.2 and -121.0 dBc/Hz, so the stretch is met at the three corners of the limits at 2.440 GHz. No circuit change was made for it. At the edge channels the model gave -116.6 dBc/Hz at 2.402 GHz at ff and -116.4 at 2.480 GHz at ss (`make channels` on commit cfc5dcd, corner record, Channels), under the stretch.
