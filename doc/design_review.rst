@@ -120,7 +120,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - T1
      - Oxide at ff, 1.993 V on a dummy finger of the drawn NMOS pair. With EN low the drain switch is open and the threshold returns its replica current into the tail node, which charges to the supply, and EN's overlap charge on the switch lifts it 13 mV above.
      - serious
-     - A 4/2 ``nfet_01v8`` hold on CLEAR in the threshold sinks 0.21 to 0.28 mA from the tail node while EN is low, more than the replica's 0.10 to 0.12 mA, so the node sits at 0.74, 0.39 and 1.11 V (tt, ss, ff) before EN. Its gate is on the clamped rail, so the current is limited (T7).
+     - A 4/2 ``nfet_01v8`` hold on CLEAR in the threshold sinks 0.20 to 0.23 mA from the tail node while EN is low (disabled bench in the clean-clone run on commit 170a9bc; 0.21 to 0.28 mA in saturation in one-off DC runs), more than the replica's 0.10 to 0.12 mA, so the node sits at 0.74, 0.39 and 1.11 V (tt, ss, ff) before EN. Its gate is on the clamped rail, so the current is limited (T7).
      - Stress bench, every corner, which prints the tail node 1 ns before EN and its highest value after. At ff it read 1.105 V before EN and 1.112 V at most after, and the worst oxide was 1.9798 V on a DAC switch at the supply (``signoff sim signoff/vco.toml stress --corner ff_085C_1v98`` on commit 9d1263f).
    * - T2
      - The search ran at VCTRL 0.9 V, where the VCO runs near 2.58 GHz, 140 MHz above the band. The knee moves with VCTRL, and a search at the band's level with the threshold set at 0.9 V returned 14 against a knee of 12 at tt.

@@ -94,7 +94,7 @@ The searched code depends on VCTRL during the search, because the knee moves wit
 
 ## Operation
 
-Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.21 to 0.28 mA from the tail node, more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
+Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.20 to 0.23 mA from the tail node (disabled bench), more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
 
 EN closes the switch. The logic raises FAST on the first clock edge after EN, whatever CAL_EN is, so the filter resistor is bypassed while the code moves, synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe. At ss the comparator decides 20 ns after the strobe's edge at the logic's pin, inside the 40 ns strobe. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low at EN's rise, code 0 is held and FAST falls 8 cycles after EN. A rise of CAL_EN while EN is high, after either, is synchronized in two flip-flops, taken as an edge and restarts the search from the most significant bit with FAST raised, and DONE falls until the new code is set. EN low at any time opens the tail switch and clears the logic, and the next rise starts again.
 
