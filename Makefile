@@ -48,7 +48,7 @@ gmid:
 MERGED := xcp tail strongarm peak_det threshold
 
 layout:
-	$(PYTHON) layout/core.py --out $(BUILD)/gds --work $(BUILD)/magic
+	$(PYTHON) layout/draw.py --out $(BUILD)/gds --work $(BUILD)/magic
 	set -e; for cell in $(MERGED); do \
 		signoff extract signoff/$$cell.toml $$cell; \
 		$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice; \

@@ -1,6 +1,16 @@
-* bench surroundings of the vco: supply, chip bias, divider loads and the start kick
+* bench surroundings of the vco: coil, supply, chip bias, divider loads and the start kick
 .param iref_bias=10u
+
+* lumped tank coil, 2 nH with a Q of 10 at 2.44 GHz, an external part across the tank pins
+* ideal elements stand only here, because the coil is no part of the drawn ip
+.subckt coil outp outn
+lcoil outp mid 2n
+rcoil mid outn 3.07
+.ends coil
+
 .subckt fixture vdd vss outp outn iref tail
+
+xcoil outp outn coil
 
 * supply through its package resistance
 vsupply supply vss {vdd}

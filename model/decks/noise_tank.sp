@@ -1,4 +1,5 @@
 noise currents of the pair, the varactor and the coil into held tank nodes
+.include benches/fixture.spice
 .param vcm=1.1 amp=1.16 vtail=0.415 vctrl=0.9 f0=2.44g phases=16
 .csparam vcm={vcm} amp={amp} f0={f0} phases={phases}
 

@@ -1,4 +1,5 @@
 model block: varactors, fixed bank and tank loads driven by a sine of stepped amplitude about a common mode, and the coil
+.include benches/fixture.spice
 .include spice/wires.spice
 .param fdrive=2.44g vcm=1.1 vctrl_dc=0.9
 
