@@ -70,12 +70,13 @@ typical: cosim
 signoff: cosim layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-# the four crossings, outside ci, one nominal run of each block's shortest bench
+# the four crossings, outside ci, one nominal run of each block's shortest bench, two at a time
+# so that none passes its time limit
 CROSSINGS := ss_n40C_1v98_high,ff_085C_1v62_low,ss_n40C_1v62_low,ff_085C_1v98_high
 crossings: cosim layout
 	mkdir -p $(BUILD)
-	signoff sim crossings/vco.toml startup tuning calibration stress comparator chain \
-		--corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
+	signoff sim crossings/vco.toml startup tuning calibration stress comparator chain disabled \
+		--corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
 		status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
 # the two edge channels, outside ci: calibration and the model with VCTRL held at 2.402 and at 2.480 GHz,
