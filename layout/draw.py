@@ -7,9 +7,11 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from bias import bias
 from peak_det import peak_det
 from strongarm import strongarm
 from tail import tail
+from tail_dac import tail_dac
 from threshold import threshold
 from varactor import varactor
 from xcp import xcp
@@ -17,7 +19,8 @@ from xcp import xcp
 ROOT = Path(__file__).resolve().parent.parent
 
 LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail, "strongarm": strongarm,
-          "peak_det": peak_det, "threshold": threshold}
+          "peak_det": peak_det, "threshold": threshold,
+          "tail_dac": tail_dac, "bias": bias}
 
 
 def main():
