@@ -25,6 +25,10 @@ xio vdd 0 vlogic clamp_lo en fast cmp_clk code code code code code cmp_int outp 
 xcmp vlogic 0 inp inn clk_int cmp_int cmp_intb strongarm
 iload vlogic 0 0
 
+* the sr latch has a metastable operating point whose crowbar current pulls the rail down, so it is
+* started with its output low
+.nodeset v(cmp_int)=0 v(cmp_intb)=1.5
+
 .control
 set num_threads=1
 
@@ -33,12 +37,14 @@ set num_threads=1
 op
 let level = v(vlogic)
 let lower = v(clamp_lo)
+let supply = -i(vsupply) * 1e6
 if level lt 0.5
   echo "rail_level: no idle operating point with the rail up"
   quit 1
 end
 echo "idle_v = $&level"
 echo "clamp_lo_idle_v = $&lower"
+echo "supply_idle_ua = $&supply"
 echo "vlogic_v = $&level"
 
 * lowest level: the mean load and every code shunt draining clamp_lo
@@ -47,12 +53,14 @@ alter iload dc=$&mean_load
 op
 let level = v(vlogic)
 let lower = v(clamp_lo)
+let supply = -i(vsupply) * 1e6
 if level lt 0.5
   echo "rail_level: no loaded operating point with the rail up"
   quit 1
 end
 echo "loaded_v = $&level"
 echo "clamp_lo_loaded_v = $&lower"
+echo "supply_loaded_ua = $&supply"
 echo "vlogic_v = $&level"
 .endc
 .end
