@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bias import bias
 from peak_det import peak_det
+from rail import rail
 from strongarm import strongarm
 from tail import tail
 from tail_dac import tail_dac
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail, "strongarm": strongarm,
           "peak_det": peak_det, "threshold": threshold,
-          "tail_dac": tail_dac, "bias": bias}
+          "tail_dac": tail_dac, "bias": bias, "rail": rail}
 
 
 def main():
