@@ -7,6 +7,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from interface import interface
 from peak_det import peak_det
 from strongarm import strongarm
 from tail import tail
@@ -17,7 +18,7 @@ from xcp import xcp
 ROOT = Path(__file__).resolve().parent.parent
 
 LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail, "strongarm": strongarm,
-          "peak_det": peak_det, "threshold": threshold}
+          "peak_det": peak_det, "threshold": threshold, "interface": interface}
 
 
 def main():
