@@ -8,6 +8,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bias import bias
+from interface import interface
 from peak_det import peak_det
 from rail import rail
 from strongarm import strongarm
@@ -21,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 LEAVES = {"xcp": xcp, "varactor": varactor, "tail": tail, "strongarm": strongarm,
           "peak_det": peak_det, "threshold": threshold,
-          "tail_dac": tail_dac, "bias": bias, "rail": rail}
+          "tail_dac": tail_dac, "bias": bias, "rail": rail, "interface": interface}
 
 
 def main():
