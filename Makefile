@@ -45,7 +45,7 @@ gmid:
 
 # magic's extraction with parallel fingers merged, for the whole-vco benches; the varactor stays
 # finger by finger, because merged it lost about 2% of its large-signal charge and 28% of the amplitude at code 0
-MERGED := xcp tail strongarm peak_det threshold tail_dac bias rail
+MERGED := xcp tail strongarm peak_det threshold tail_dac bias rail interface
 
 layout:
 	$(PYTHON) layout/draw.py --out $(BUILD)/gds --work $(BUILD)/magic

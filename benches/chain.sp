@@ -50,7 +50,7 @@ xrail vdd 0 vlogic clamp_lo rail
 xbias vdd 0 iref pbias bleed vth pweak bias
 xdet vdd 0 outp outn det bleed fast clear peak_det
 xthr vdd 0 tail vth pweak clear threshold
-xwires 0 outp outn 0 0 det vth 0 wires
+xwires 0 outp outn 0 det vth 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wires
 xcmp vlogic 0 vth det clk out outb strongarm
 xload out 0 0 vlogic vlogic load sky130_fd_sc_hd__buf_2
 

@@ -15,6 +15,9 @@ LEAVES = ["xcp", "varactor", "tail", "tail_dac", "bias", "strongarm", "peak_det"
 # slots kept for leaves that are not drawn yet, so the others stay where they are when they arrive
 SLOTS = {"tail_dac": (60.0, 35.0), "bias": (60.0, 35.0), "interface": (150.0, 50.0)}
 
+# the interface is turned over, so that its tank holds face the tank
+MIRRORED = {"interface"}
+
 PAD = 60.0
 PAD_PITCH = 100.0
 GAP = 5.0
@@ -121,9 +124,11 @@ def place(boxes, reference_x=None):
 
     # DAC under the tail's reference input with the bias beside it, then interface and rail toward the logic
     floor = min(tail.bottom, comparator.bottom) - GAP
+    dac_floor = floor - max(0.0, boxes["bias"].top - boxes["tail_dac"].top)
     reference = reference_x + offset["tail"][0] if reference_x is not None else tail.right - boxes["tail_dac"].width()
-    dac = put("tail_dac", floor, middle=reference)
-    put("bias", floor, right=dac.left - GAP)
+    # the bias on the DAC's own origin, where its pbias diode meets the DAC's units
+    dac = put("tail_dac", dac_floor, middle=reference)
+    offset["bias"] = offset["tail_dac"]
     interface = put("interface", floor, left=dac.right + GAP)
     put("rail", floor, left=interface.right + GAP)
     return offset
@@ -210,10 +215,14 @@ def main():
             continue
         cells[name], labels[name] = read_leaf(layout, folder, name)
         boxes[name] = cells[name].dbbox()
+        if name in MIRRORED:
+            boxes[name] = boxes[name].transformed(db.DTrans.M90)
+            labels[name] = {net: (-x, y) for net, (x, y) in labels[name].items()}
     offsets = place(boxes, labels.get("tail", {}).get("ref", (None,))[0])
 
     for name, cell in cells.items():
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(*offsets[name])))
+        turn = db.DTrans.M90 if name in MIRRORED else db.DTrans.R0
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, *offsets[name])))
         outline = boxes[name].moved(*offsets[name])
         top.shapes(layout.layer(*OUTLINE)).insert(outline)
         top.shapes(layout.layer(*NAME)).insert(title(name, outline.center().x, outline.center().y))

@@ -21,6 +21,7 @@ xdet vdd vss outp outn det bleed fast_int clear peak_det
 xthr vdd vss tail vth pweak clear threshold
 xcmp vlogic vss vth det clk_int cmp_int cmp_intb strongarm
 
-xwires vss outp outn tail gate det vth ref wires
+xwires vss outp outn tail det vth ref pbias bleed pweak codeb0 codeb1 codeb2 codeb3 codeb4
++ en_int fast_int clk_int clear vlogic clamp_lo cmp_int wires
 
 .ends vco

@@ -5,7 +5,7 @@ model block: varactors, fixed bank and tank loads driven by a sine of stepped am
 
 vsupply vdd 0 {vdd}
 xvar outp outn vctrl 0 varactor
-xwires 0 outp outn tail_w gate_w det_w vth_w ref_w wires
+xwires 0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wires
 xdivp outp 0 0 vdd vdd divp sky130_fd_sc_hd__inv_1
 xdivn outn 0 0 vdd vdd divn sky130_fd_sc_hd__inv_1
 xdet vdd 0 outp outn det bleed 0 0 peak_det
