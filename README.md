@@ -9,7 +9,7 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
                       |
                  xcp: PMOS pair (lvt)
       OUTP -----------+-----------+----------- OUTN
-        |     coil 2 nH, 3.07 ohm (model, off the core)     |
+        |     coil 2 nH, 3.07 ohm (external, across the pads) |
         |     varactor: nfet_01v8 on the tank + 0.85 pF MIM -- VCTRL
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
@@ -24,9 +24,10 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
    CLK, RST_N, EN, CAL_EN --> cal_sar.sv --> CODE[4:0], FAST, CMP_CLK, DONE
 
    VDD -- 1.2 kohm -- VLOGIC (three lvt diodes to VSS): strongarm, clock, EN and FAST buffers
+   interface: input networks, kit buffers and inverters, tank holds between the logic and the leaves
 ```
 
-Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `varactor`, `peak_det`, `threshold`, `strongarm`, `coil`). The analog top `spice/vco.spice` wires them with the kit's interface cells, the input networks and the clamped rail, and `spice/wires.spice` holds the estimated wire loads. The search logic is `rtl/cal_sar.sv`.
+Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `varactor`, `peak_det`, `threshold`, `strongarm`, `rail`, `interface`), and every one is drawn. The analog top `spice/vco.spice` wires them, and `spice/wires.spice` holds the wire loads between them, estimated from the floorplan. The coil is an external part, so it is no leaf of the IP: the benches place it across OUTP and OUTN in their fixture (`benches/fixture.spice`). The search logic is `rtl/cal_sar.sv`.
 
 ## Results
 
@@ -60,13 +61,14 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | command | what it does |
 |---|---|
 | `make typical` | runs the whole VCO at tt_027C_1v80 with the search acting, and prints its figures |
-| `make layout` | draws the core leaves into `build/gds/` with Magic's device generators and gdstk |
+| `make layout` | draws every leaf into `build/gds/` with Magic's device generators and gdstk, and writes their extractions with merged fingers |
 | `make flow` | takes the search logic through the stock OpenROAD flow into `build/flow/` |
 | `make channels` | runs the calibration and model benches at the three corners with VCTRL held where code 16 tunes 2.402 and 2.480 GHz, outside CI, into `build/channels/` |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI |
 | `make cosim-repro` | runs the cosimulated logic alone several times at once and counts the runs in which FAST reached its bridge, outside CI |
 | `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
+| `$PYTHON_EXE layout/floorplan.py --all` | places the built leaves beside the coil's pads, prints the distances between their ports and redraws `doc/floorplan.png` |
 | `python3 tools/model_plots.py build/signoff/vco` | redraws the model's plots in `doc/` from the model bench's curves of a whole sign-off run |
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
@@ -106,9 +108,11 @@ The datasheet is `doc/datasheet.md`: operating conditions, the performance at th
 
 ## Layout
 
-`layout/core.py` draws xcp, varactor, tail, strongarm, peak_det and threshold, each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the script runs in batch into `build/magic/`, and the script places and wires them with gdstk. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. Each leaf is one function in `core.py` listed in its `LEAVES` table. The comparator, the detector and the threshold are built from `guarded_row`, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
+Every leaf is drawn by its own short script in `layout/` (`xcp.py`, `varactor.py`, `tail.py`, `tail_dac.py`, `bias.py`, `strongarm.py`, `peak_det.py`, `threshold.py`, `rail.py`, `interface.py`), beside one shared module, `layout/common.py`, and `layout/draw.py` (`make layout`) writes each as its own top cell in `build/gds/{cell}.gds`, with every port of its subcircuit labelled on metal. Transistors, resistors and MIM capacitors come from Magic's own sky130 generators, which the scripts run in batch into `build/magic/`, and the scripts place and wire them with gdstk. The interface places the kit's standard cells as instances of the kit's GDS, each beside its own tap cell. Every device has its own guard ring, on VSS for NMOS and on VDD for PMOS, with first-metal vias on its left and right sides, and the rings of a group are strapped on first metal. The comparator, the detector, the threshold and the DAC are built from `guarded_row` in the shared module, which places groups of guarded devices in one row under a `Channel` of third-metal tracks, one a net.
 
-The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (32.4 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio. For peak_det and threshold, `signoff run` gives SIGNOFF PASS (DRC in both decks, LVS and the row at the three corners, extracted).
+The detector's and the threshold's followers must match, so the two cells are drawn to meet at x = 0. The detector's row ends there with `xmfp` and `xmfn`, and the threshold's row starts there with `xmf1` to `xmf4`. All six come from one generator call (lvt, 4/1, one finger), in the same orientation (drain strip on the left, source strip on the right, gate pad up), 0.7 um apart between rings, and their source, drain and gate tracks lie at the same heights in both channels. Placed at one origin, the two cells abut and the six followers form one row at one pitch, which is how the layout picture shows them. The threshold's multiplier is two bars of res_high_po along x, with `xrmul` (32.4 um) centred over `xrref` (161 um), so a gradient along them moves both alike. Their lengths are the constants `MULTIPLIER_LENGTH` and `REFERENCE_LENGTH` just above the threshold's function, so a retune changes one line there and the two resistors of the schematic. The bars are drawn 0.7 um wide as in the schematic, because Magic extracts that width as the generic res_high_po, while 0.69 um would be extracted as the res_high_po_0p69 model, whose head and sheet resistance set a different ratio.
+
+The DAC's 31 binary units are one row of 33 fingers (8/2) with a dummy at each end. The LSB's finger sits beside the left dummy, because every inner drain strip serves two fingers, and the other 15 drain strips are ordered so that bits 4 and 3 have their centroid exactly on the array's, bit 2 within half a finger and bit 1 within two and a half. The array starts at x = 0, where the bias cell's pbias diode (`xmp1`, which the units copy) ends its own row, so the two cells abut at one origin and join pbias there. The nmos mirrors of the bias sit in one row beside the IREF diode that they copy, the pbias and pweak legs split about it.
 
 | leaf | arrangement | size | area | wiring | own row, extracted |
 |---|---|---|---|---|---|
@@ -118,12 +122,20 @@ The detector's and the threshold's followers must match, so the two cells are dr
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, lvt input pair in four fingers a half reading inp, inn, inn, inp, so the two sides share one centroid | 80.8 x 31.1 um | 2515 um2 | 215 fF | at +-2 mV about each corner's knee common mode, no wrong decision and a decision 13.0, 20.2 and 9.5 ns (tt, ss, ff) after the strobe's edge at the logic's pin, against 30 ns, met |
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
 | threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.931, 0.849 and 0.979 V (tt, ss, ff) against 0.75 to 1.10 V, met |
+| tail_dac | the 31 units in one row of 33 fingers as above, the switches in a row to its right, the floor's five 10 um fingers beside them, because they cannot share the units' 8 um diffusion | 133.8 x 21.3 um | 2849 um2 | 456 fF | worst step against the mean step over all 32 codes at the reference diode, with the tail's drain held, 0.0003, 0.0004 and 0.0020 LSB (tt, ss, ff) and no falling step, against 0.5 LSB, met |
+| bias | one nmos row: follower sink, half the pweak leg, IREF diode, pbias leg, the other half, bleed, with the pbias diode at the edge that meets the DAC, and the 800/2 pweak diode in two rows of 40 fingers above | 94.7 x 44.4 um | 4207 um2 | 579 fF | worst current of pbias, pweak, bleed and follower against its ratio of IREF, 14.6%, 23.3% and 7.4% (tt, ss, ff) against 8%, pending (the bleed) |
+| rail | the three 200/0.5 lvt clamp diodes stacked from VLOGIC down to VSS, each source bus strapped on third metal to the next drain bus, the 1 x 3 um resistor upright above them and the 45 um MIM to the right | 67.8 x 48.5 um | 3290 um2 | 332 fF | VLOGIC at its highest, 1.697, 1.616 and 1.690 V (tt, ss, ff) against 1.73 V, met |
+| interface | each input network's 37 bars of 0.35 x 18 um with its two 10 um MIMs over the kit cell that it drives, the three VLOGIC buffers in a row above a shared VSS rail and the five code inverters mirrored below it, each beside its tap cell, the drive resistors, the comparator's buffer, the clear inverter and the tank holds to the right | 235.7 x 63.7 um | 15016 um2 | 512 fF | CMP_CLK's leading edge through its network and buffer, 9.4, 14.4 and 6.7 ns (tt, ss, ff) against 20 ns, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all six, and `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det and threshold and SIGNOFF OPEN for xcp, whose row is pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. Areas and wiring capacitance are from `signoff run` of each configuration on the layout of commit 289c3a0, which gave the same areas and wiring within 1 fF as the first runs of each leaf, and the rows' figures at the three corners are from those first runs (threshold from the run on 289c3a0). The tail's figures are from `signoff run signoff/tail.toml` on commit e7e8b6e, with the filter of 64 bars and two capacitors. The comparator's figures are from `signoff run signoff/strongarm.toml` on commit 05bfe9f, with the lvt input pair, the threshold's from `signoff run signoff/threshold.toml` in the clean-clone run on commit 170a9bc, with the tail hold and the 32.4 um multiplier bar, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.4 um is 1.20), and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all ten. `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det, threshold, tail_dac, rail and interface, and SIGNOFF OPEN for xcp and bias, whose rows are pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. The figures of the first six leaves are from the runs named in earlier releases of this table: areas and wiring from `signoff run` of each configuration on commit 289c3a0, the tail's from commit e7e8b6e, the comparator's from commit 05bfe9f, the threshold's from the clean-clone run on commit 170a9bc, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48. The figures of the DAC, bias, rail and interface are from `signoff run` of their configurations on commit cdc62ed. The DAC's row simulates no mismatch, and a separate `signoff sim signoff/tail_dac.toml dac_steps --samples 30 --corner tt_027C_1v80` on the extraction gave a worst step of 0.021 to 0.121 LSB over the 30 samples (sigma 0.028 LSB), none falling.
 
-![The six drawn leaves: xcp, varactor, tail, strongarm, and peak_det abutting threshold](doc/core_layout.png)
+![The ten drawn leaves: xcp, varactor, tail, strongarm, peak_det abutting threshold; bias abutting tail_dac, rail and interface](doc/core_layout.png)
 
-In `signoff/vco.toml` the six leaves have their layout keys, and their estimated loads are gone from `spice/wires.spice`. Magic's extraction (capacitance only) has one device a finger, which made every whole-VCO bench about three times slower, so `make layout` also writes each leaf's extraction with its parallel fingers merged into one device (`tools/merge_fingers.py`), and the whole-VCO benches simulate those netlists. The varactor is simulated finger by finger, because merged it lowered the amplitude at code 0 (see the design notes). The figures of the whole VCO under Results and Datasheet come from those netlists.
+The floorplan (`layout/floorplan.py`, which writes `build/gds/floorplan.gds` and `doc/floorplan.png` with KLayout) places the leaves as the IP sits beside the coil's two pads (60 um squares on the top metal, 100 um apart). The pair sits between the pads with the varactor under it, the detector and the threshold abut beside the varactor with the comparator under them, the tail runs under the pair, and the bias with the DAC, the interface (turned over, so that its tank holds face the tank) and the rail form the row toward the logic. The script prints the distance between the ports of every net between leaves, and `spice/wires.spice` takes each net's load from those lengths at 0.094 fF/um of 1 um third metal (Magic's sky130A rules), summed over every leaf on the net from its first.
+
+![Floorplan of the ten leaves beside the coil's pads](doc/floorplan.png)
+
+In `signoff/vco.toml` every leaf has its layout key. Magic's extraction (capacitance only) has one device a finger, which made every whole-VCO bench about three times slower, so `make layout` also writes each leaf's extraction with its parallel fingers merged into one device (`tools/merge_fingers.py`), and the whole-VCO benches simulate those netlists. The varactor is simulated finger by finger, because merged it lowered the amplitude at code 0 (see the design notes). What stays schematic is the wiring between the leaves, as the estimated loads of `spice/wires.spice`, and the coil, which is the benches' external part.
 
 ## Model
 
@@ -182,7 +194,7 @@ Measured alone or nearly so: finding the VCTRL of 2.440 GHz took 58 s of wall ti
 | `model/` | the behavioural model (one quantity a module) and its block decks in `model/decks/`, run as the `model` bench |
 | `vcolib/` | measurement code (waveform reader, amplitude and frequency, start-up, staircase, knee, oxide stress from the ngspice listing) |
 | `tests/` | tests of the measurement code, the logic's testbenches, test cases and planted faults |
-| `layout/` | `core.py`, the gdstk script that places and wires the drawn leaves (`make layout`) |
+| `layout/` | one gdstk script a leaf, their shared module, `draw.py` that draws them all (`make layout`) and the floorplan |
 | `tools/` | gm/ID table generator (`make gmid`), the plot generators of the datasheet and the layout picture generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, corner record, design notes and the plots |
