@@ -1,5 +1,5 @@
-"""Frequency at both VCTRL ends, at the code that the search logic sets with VCTRL held where the
-loop puts the channel."""
+"""Frequency at both VCTRL ends and at two inner points about the band, at the code that the search
+logic sets with VCTRL held where the loop puts the channel."""
 
 import argparse
 import sys
@@ -13,6 +13,10 @@ from vcolib.waves import amplitude, differential, frequency, window  # noqa: E40
 
 BENCH = Path(__file__).resolve().parent
 ENDS = (("low", 0.2), ("high", 1.6))
+
+# the band lies at about 0.40 V at ss, 0.55 V at tt and 0.72 V at ff
+INNER = (("0v40", 0.4), ("0v70", 0.7))
+POINTS = (ENDS[0], *INNER, ENDS[1])
 
 # fast falls at 220 ns, so the window starts 80 ns later and holds about 240 cycles
 WINDOW = (300e-9, 400e-9)
@@ -56,15 +60,15 @@ def main():
     code = search(env) if args.code is None else checked_code(args.code)
     print(f"tuning: code {code}")
 
-    # both ends at once, each from its own operating point
+    # every point at once, each from its own operating point
     text = vcodeck.assemble(BENCH / "forced.sp", env)
     runs = {}
-    for name, vctrl in ENDS:
+    for name, vctrl in POINTS:
         changes = [("vctrl_dc=0.9", f"vctrl_dc={vctrl}"), ("bit0=1 bit1=1 bit2=1 bit3=1 bit4=1", bits(code))]
         runs[name] = vcodeck.run(f"tuning_{name}", text, env, changes)
 
     hertz = {}
-    for name, vctrl in ENDS:
+    for name, vctrl in POINTS:
         _, folder = vcodeck.figures(f"tuning_{name}", runs[name], env)
         try:
             hertz[name], amp = measure(folder)
@@ -72,9 +76,13 @@ def main():
             raise SystemExit(f"tuning_{name}: {error}")
         print(f"tuning: VCTRL {vctrl} V, {hertz[name] / 1e9:.4f} GHz, {amp:.3f} V peak")
 
+    for name, _ in INNER:
+        figure(f"f_{name}_ghz", hertz[name] / 1e9)
+
+    # the rows' range stays that of the two ends
     span = ENDS[1][1] - ENDS[0][1]
-    figure("f_low_ghz", min(hertz.values()) / 1e9)
-    figure("f_high_ghz", max(hertz.values()) / 1e9)
+    figure("f_low_ghz", min(hertz["low"], hertz["high"]) / 1e9)
+    figure("f_high_ghz", max(hertz["low"], hertz["high"]) / 1e9)
     figure("kvco_mhz_per_v", (hertz["high"] - hertz["low"]) / span / 1e6)
     figure("code", code)
 
