@@ -19,14 +19,16 @@ def levels(corner_index):
     return {"tail": tail, "amp": amp, "det": 0.9 - 0.004 * code, "vth": 0.85 - 0.001 * code}
 
 
-def write_staircase(folder, stair, searched):
+def write_staircase(folder, stair, searched, knee=None):
     # the bench's staircase starts 80 ns later than the shared test staircase, with bare names
     time, columns = staircase(stair)
     names = {"v(outp)": "outp", "v(outn)": "outn", "v(det)": "det", "v(vth)": "vth", "i(vtail)": "tail"}
     shifted = time + plots.STAIRCASE_START - T_START
     (folder / "staircase").mkdir(parents=True)
     write_wrdata(folder / "staircase/staircase.txt", shifted, {names[key]: columns[key] for key in names})
-    (folder / "command.log").write_text(f"vctrl_band_v = 0.55\nknee_code = 9\nsearched_code = {searched}\n")
+    if knee is None:
+        knee = knee_code(stair["tail"], stair["amp"])[0]
+    (folder / "command.log").write_text(f"vctrl_band_v = 0.55\nknee_code = {knee}\nsearched_code = {searched}\n")
 
 
 def write_startup(folder, vctrl, t90, settled, hertz=2.4e9):
@@ -95,6 +97,12 @@ def test_staircase_knee_and_searched_code(run):
     assert stair["searched"] == 11
     assert stair["amp"] == pytest.approx(expected["amp"], rel=3e-3)
     assert stair["difference"] == pytest.approx(expected["det"] - expected["vth"], abs=1e-4)
+
+
+def test_a_knee_other_than_the_bench_s_fails(tmp_path):
+    write_staircase(tmp_path / "spec/calibration" / CORNERS[0], levels(0), searched=10, knee=20)
+    with pytest.raises(MeasureError, match="where the bench found 20"):
+        plots.read_staircase_corner(tmp_path, CORNERS[0])
 
 
 def test_startup_takes_the_slowest_corner_and_end(run):

@@ -86,7 +86,12 @@ def read_staircase_corner(run, corner):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     log = folder / "command.log"
-    searched = whole_code(figures(log, "searched_code")["searched_code"], log)
+    found = figures(log, "searched_code", "knee_code")
+    searched = whole_code(found["searched_code"], log)
+
+    # a knee other than the bench's own means the step timing here no longer matches the bench
+    if found["knee_code"] != knee:
+        raise MeasureError(f"{path}: knee at code {knee}, where the bench found {found['knee_code']:g}")
     return {"amp": levels["amp"], "difference": levels["det"] - levels["vth"], "knee": knee, "searched": searched}
 
 
