@@ -69,7 +69,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
 | `$PYTHON_EXE layout/floorplan.py --all` | places the built leaves beside the coil's pads, prints the distances between their ports and redraws `doc/floorplan.png` |
-| `python3 tools/model_plots.py build/signoff/vco` | redraws the model's plots in `doc/` from the model bench's curves of a whole sign-off run |
+| `python3 tools/datasheet_plots.py build/signoff/vco --out doc --source TEXT` | redraws the datasheet's plots in `doc/` from the run folder of a whole sign-off run (staircase, start-up envelope, comparator offset, tuning, and the model's plots); TEXT says what was simulated |
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45, Icarus Verilog 13, Yosys, Magic 8.3, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3.11 with NumPy, gdstk and pytest (`requirements.txt`), with the SKY130 kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module, which `$PYTHON_EXE` has. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what is missing and calls `make check`.
 

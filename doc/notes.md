@@ -303,3 +303,31 @@ In the first model runs at the 2.440 GHz level the model took VCTRL from its own
 ## Phase noise in band against the stretch
 
 With the model at its own level of VCTRL the estimate was -126.6, -117.9 and -117.5 dBc/Hz at tt, ss and ff (clean-clone `.ci/run` on commit 372ebf8), under the stretch's -118 at ss and ff. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure, and its share moves by several dB with VCTRL because the varactors' slope changes across the band. At the transistors' level (design notes, Model off the channel at ss) the same model gave -126.2, -121.0 and -119.0 dBc/Hz (clean-clone `.ci/run` on commit 170a9bc), with the tail's flicker share at -141.2, -123.2 and -121.0 dBc/Hz, so the stretch is met at the three corners of the limits at 2.440 GHz. No circuit change was made for it. At the edge channels the model gave -116.6 dBc/Hz at 2.402 GHz at ff and -116.4 at 2.480 GHz at ss (`make channels` on commit cfc5dcd, corner record, Channels), under the stretch.
+
+## DAC floor gate short of the pbias bar
+
+In the first drawing of the DAC the bar that joins the floor's gates started at the array's ring, while the units' gate bar ends at the last gate pad, 2.7 um inside it, so LVS found the floor's gate open (`signoff extract signoff/tail_dac.toml tail_dac`). The floor's bar now starts at the array's centre, over the units' bar.
+
+## DAC end dummy kept by LVS
+
+The left dummy of the unit array had its drain and source on the LSB's node s0 and its gate on VDD, and netgen drops a dummy only when all its terminals share one net, so LVS reported one device more than the schematic. Its gate is now tied to s0 as well.
+
+## Bleed sink under its ratio
+
+The bias leaf's own row compares each output with its ratio of IREF. On the extraction, and on the schematic within 0.01%, the 1.5/2 bleed sink gives 14.6%, 23.3% and 7.4% under its 3 uA (tt, ss, ff), against 8%, while pbias, pweak and the follower sink are within 4.8% (`signoff run signoff/bias.toml` on commit cdc62ed). The narrow bleed device's threshold sits 13 to 15 mV above the 5/2 IREF diode's, near weak inversion. A 3/4 bleed gave 3.4 to 6.0% in a schematic run. It was not taken, because the detector and the threshold were set with the bleed as drawn, and by a hand estimate the larger current lowers DET by a few millivolts, about a quarter code at tt where the knee margin is 0.13 code. The bleed is listed as pending, to be resized with the threshold over the whole range.
+
+## Rail strip beside its MIM
+
+The rail's VLOGIC strip on third metal first ended 1.0 um from the MIM's bottom plate, against 1.2 um (capm.2b_a in KLayout) and 1.34 um (capm.11 in Magic). The riser was moved so that the strip ends 1.7 um away.
+
+## Rail level with the latch half-way
+
+The rail's level bench loads VLOGIC with the comparator and its buffers. Its first operating point left the comparator's latch at 0.82 V on each side at ff, and the crowbar current pulled the idle rail about 20 mV low, which would have made the upper bound look safer than it is. A `.nodeset` on the latch's outputs starts it resolved, and the idle level rose from 1.666 to 1.690 V at ff. The row bounds that idle level at 1.73 V, which with the comparator's 0.25 V reset lift keeps its latch under the oxide limit. A lower bound of 1.61 V, tried first, had no need behind it and was dropped. The bench prints the loaded level too (1.608 V at ss with every code shunt draining CLAMP_LO), and the comparator's speed from the rail is judged by its decision row and by the whole VCO's searches.
+
+## Interface shunts and plates
+
+The 630 um shunts of the interface's input networks cannot be one bar, so each is drawn and written in the schematic as 35 series bars of 18 um, which LVS matches bar for bar. In the first drawing the VSS rail stopped at the tank holds, short of the last code network's plate drop, and two MIM bottom plates were left on a floating net in LVS. The rail now runs past every connection to VSS. The via stacks' third metal first sat 0.5 um from the MIMs' bottom plates (capm.2b_a, capm.11), and the plates now keep 1.3 um. Where the two mirrored rows of kit cells share the VSS rail, cells at nearby but unequal x merged their rail contacts into over-long ones (ct.1_b), so every cell now sits on the 0.46 um site grid.
+
+## Interface clock row from a wrong budget
+
+The interface's own row was first bounded at 10 ns from CMP_CLK's pin to CLK_INT, on the reading that the comparator alone takes up to 20 ns at ss. The 20 ns of the comparator's decision row already includes the clock's network and buffer (about 13 ns at ss), so the comparator alone takes about 7 ns. Against the 10 ns bound the clock's MIMs were shrunk to 7 um, a change the whole VCO had not been verified with. They are back at 10 um like the other networks, and the row's bound is 20 ns, what the 30 ns decision row leaves beside the comparator's own 7 ns. The extracted interface gives 9.4, 14.4 and 6.7 ns (tt, ss, ff).
