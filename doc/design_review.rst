@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. Rows R1 to R7 come from a review of the first whole design, made from its runs at the corners and the crossings and from hand calculation, and C1 and S2 are superseded by them. Rows T1 to T9 come from a review of the signed-off design against its use in the band, with short runs of its own, and from a second reading of the plan's answer. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
+The plan was reviewed before design work by hand calculation only, and a second reading of the plan added two cases (S1 and S2). Row C1 is a later change to the threshold block, reviewed here in the same way. Rows R1 to R7 come from a review of the first whole design, made from its runs at the corners and the crossings and from hand calculation, and C1 and S2 are superseded by them. Rows T1 to T9 come from a review of the signed-off design against its use in the band, with short runs of its own, and from a second reading of the plan's answer. Rows L1 to L7 cover the drawing of the whole IP: the leaves that were still schematic, the wires between the leaves and the crossings run on the drawn design. The table keeps each failing case, its severity, the fix taken or the reason for none, and the run that covers it. Figures are from schematic runs of the benches named in the last column, made through ``signoff sim`` or ``signoff run`` on ``signoff/vco.toml``, with the corner given. The figures of DR1 to DR3, DR5, DR7 to DR9 and C1 are from one ``signoff sim`` of each bench at each corner on the design of commit da5ce3c.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,33 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - serious
      - CI runs 2.440 GHz only, and ``make channels`` runs the calibration and model benches at 2.402 and 2.480 GHz outside CI.
      - The CI log's time against the CPU table.
+   * - L1
+     - The tail DAC, bias, rail and the top's interface were schematic, so every row of the whole VCO was met only on the schematic, and the DAC's matching, the mirrors' placement and the interface's real wiring were unknown.
+     - serious
+     - All four are drawn, each by its own script in ``layout/``, and the interface (input networks, kit buffers and inverters, tank holds and the clear inverter) is a leaf of its own. Each has a configuration of kind analog with one row, and the whole-VCO benches simulate every leaf's extraction.
+     - ``signoff run`` of ``signoff/tail_dac.toml``, ``bias.toml``, ``rail.toml`` and ``interface.toml`` on commit cdc62ed: DRC in both decks and LVS pass on all four. System bench at tt on the extraction of every leaf, ``signoff sim signoff/vco.toml system --corner tt_027C_1v80`` on commit cdc62ed: 1.129 V, 857 ns, 3.28 mA, as on the schematic.
+   * - L2
+     - A DAC drawn in bit order puts each bit's units at another place of a gradient, and the step from code 15 to 16 can then err by more than the 0.5 LSB budget.
+     - serious
+     - The 31 units form one row of 8/2 fingers with a dummy at each end, bits 4 and 3 centred exactly on the array's centroid, bit 2 within half a finger and bit 1 within two and a half. The bias's pbias diode, which the units copy, abuts the array.
+     - DAC row (worst step at the reference diode with the tail's drain held, all 32 codes): 0.0003, 0.0004 and 0.0020 LSB (tt, ss, ff), no falling step. 30 mismatch samples at tt on the extraction: worst step 0.021 to 0.121 LSB, none falling.
+   * - L3
+     - The bleed sink (1.5/2) is narrow beside the 5/2 IREF diode that it copies, so its threshold differs and it gives 14.6 to 23.3% under its 3 uA, against the 8% of the bias row.
+     - minor
+     - Not fixed. A 3/4 sink gives 3 to 6%, but the detector and the threshold were set with the bleed as it is, and the larger current moves the search at tt by about a quarter code by a hand estimate. The row stays pending until the threshold is set over the whole range.
+     - Bias row, every corner (pending).
+   * - L4
+     - The interface's clock network was first given a 10 ns budget by a wrong reading of the comparator's 20 ns, which already includes the clock's own network, and its MIMs were shrunk for it.
+     - minor
+     - The MIMs stay at 10 um, as the whole VCO was verified, and the interface's row bounds the clock path at 20 ns, what the 30 ns decision row leaves beside the comparator's own 7 ns.
+     - Interface row: 9.4, 14.4 and 6.7 ns (tt, ss, ff), extracted. Decision rows of the comparator's configuration.
+   * - L5
+     - The interface carries the tank holds, and in the floorplan it sits in the row toward the logic, so the tank nodes reach it over about 220 um of wire each.
+     - minor
+     - The interface is turned over so its holds face the tank, and ``spice/wires.spice`` loads each tank node with the sum of its legs to pads, varactor, detector and holds (467 and 500 um, 44 and 47 fF), against the earlier estimate of 60 fF.
+     - Tuning and system benches on the extraction with these loads.
+   * - L6
+     - The coil sat in the IP's library beside the drawn leaves, though it is an external part that no layout can match.
+     - minor
+     - The coil is a subcircuit of the benches' fixture, placed across OUTP and OUTN, and the model's tank decks take it from there.
+     - Every whole-VCO bench and the model bench.

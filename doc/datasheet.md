@@ -92,6 +92,8 @@ The search keeps the tail current at the knee of amplitude against current, with
 
 ## Layout
 
-The drawn core holds xcp (409 um2), varactor (2873 um2), tail (9706 um2), comparator (2515 um2), peak detector (1517 um2) and threshold (15579 um2), and passes DRC and LVS. The areas are from the leaves' own `signoff run`s named in the README's layout section. The coil, the tail DAC, the bias and the interface cells are not drawn.
+Every leaf of the IP is drawn and passes DRC (KLayout's deck and Magic's full rules) and LVS: xcp (409 um2), varactor (2873 um2), tail (9706 um2), tail DAC (2849 um2), bias (4207 um2), comparator (2515 um2), peak detector (1517 um2), threshold (15579 um2), rail (3290 um2) and interface (15016 um2), 57961 um2 of leaves in all. The areas are from the leaves' own `signoff run`s named in the README's layout section. The floorplan places them beside the coil's two pads in an outline of 585 x 215 um. The wiring between the leaves is estimated from the floorplan's distances, and the coil is an external part.
 
-![The six drawn leaves](core_layout.png)
+![The ten drawn leaves](core_layout.png)
+
+![Floorplan beside the coil's pads](floorplan.png)

@@ -331,3 +331,11 @@ The 630 um shunts of the interface's input networks cannot be one bar, so each i
 ## Interface clock row from a wrong budget
 
 The interface's own row was first bounded at 10 ns from CMP_CLK's pin to CLK_INT, on the reading that the comparator alone takes up to 20 ns at ss. The 20 ns of the comparator's decision row already includes the clock's network and buffer (about 13 ns at ss), so the comparator alone takes about 7 ns. Against the 10 ns bound the clock's MIMs were shrunk to 7 um, a change the whole VCO had not been verified with. They are back at 10 um like the other networks, and the row's bound is 20 ns, what the 30 ns decision row leaves beside the comparator's own 7 ns. The extracted interface gives 9.4, 14.4 and 6.7 ns (tt, ss, ff).
+
+## Tuning range at the slow crossing
+
+`make crossings` on commit 0893f07 found that at ss with -40 C, 1.62 V and passives low the VCO cannot reach the band. Code 16 ran at 2.542 GHz with VCTRL at 0.35 V and at 2.680 GHz at 0.75 V, so 2.440 GHz would need about 0.06 V, and the tuning, calibration and stress benches stopped there with no figure. Slow, cold devices raise the varactors' threshold, so less of each varactor's channel forms at a given VCTRL, and low passives take 12% off the MIMs. At ff with 85 C, 1.98 V and passives high the same bench gave 2.145 GHz at VCTRL 0.2 V and 2.513 GHz at 1.6 V, so the frequency at 0.2 V moves by about 16% between the two crossings, as much as one corner's whole tuning range. A larger tank moves both ends down and loses the 2.50 GHz end at ff with passives high (0.5% of margin), so a fixed shift cannot cover both. A wider range needs more of the tank in the varactors and less in the fixed MIMs, or a switched band bank, and either moves K_VCO, the knee and the threshold's setting. No attempt was made yet, and the case is listed as pending.
+
+## Start-up at ff with passives high
+
+In the same run the core did not start at code 0 at ff with 85 C, 1.98 V and passives high with VCTRL at 0.2 V. Its envelope rose to about 0.77 V while the tank's common mode settled after enable and then decayed to 0.009 mV. At the bottom of the tuning range the coil's parallel loss is largest, and at ff the pairs' negative conductance at code 0 is only 1.11 times that loss at the corner of the limits (xcp's own row, pending), so the higher-resistance passives tip it under. A firmer code 0 needs a larger floor, which moves the knee toward the lowest codes, so it is left for the floor and threshold over the whole range, and the case is listed as pending.
