@@ -338,4 +338,4 @@ The interface's own row was first bounded at 10 ns from CMP_CLK's pin to CLK_INT
 
 ## Start-up at ff with passives high
 
-In the same run the core did not start at code 0 at ff with 85 C, 1.98 V and passives high with VCTRL at 0.2 V. Its envelope rose to about 0.77 V while the tank's common mode settled after enable and then decayed to 0.009 mV. At the bottom of the tuning range the coil's parallel loss is largest, and at ff the pairs' negative conductance at code 0 is only 1.11 times that loss at the corner of the limits (xcp's own row, pending), so the higher-resistance passives tip it under. A firmer code 0 needs a larger floor, which moves the knee toward the lowest codes, so it is left for the floor and threshold over the whole range, and the case is listed as pending.
+In the same run the core did not start at code 0 at ff with 85 C, 1.98 V and passives high with VCTRL at 0.2 V. Its envelope rose to about 0.77 V while the tank's common mode settled after enable and then decayed to 0.009 mV. At the bottom of the tuning range the coil's parallel loss is largest, and at ff the pairs' negative conductance at code 0 is only 1.11 times that loss at the corner of the limits (xcp's own row, pending), so the high MIMs, which lower the frequency to where the coil's loss is larger, tip it under. A firmer code 0 needs a larger floor, which moves the knee toward the lowest codes, so it is left for the floor and threshold over the whole range, and the case is listed as pending.
