@@ -31,30 +31,30 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/run` on a clean clone of commit 170a9bc, with an empty HOME, which shared the 8 cores with other runs for its first 25 minutes. xcp, tail, comparator, peak detector and threshold were simulated from their extracted layout with parallel fingers merged, the varactor from its extraction finger by finger, and the tail DAC, bias, rail and coil as schematic, which is why signoff calls each row "met on the schematic". Every bench that searches held VCTRL where code 16 runs at 2.440 GHz, 0.552, 0.403 and 0.715 V at tt, ss and ff. The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
+The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/run` on a clean clone of commit 4fcdfe4, with an empty HOME, alone on the 8 cores. Every leaf was simulated from its extracted layout, with parallel fingers merged but for the varactor, which is simulated finger by finger, and the wires between the leaves as the floorplan's estimated loads. The comparator-offset and chain rows are called "met on the schematic" by signoff, because their benches drive the comparator through their own kit buffers, which are simulated from the kit's SPICE netlists; the comparator, detector, threshold, bias and rail in those benches are extracted. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz, 0.543, 0.394 and 0.707 V at tt, ss and ff. The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
 | function_typical, function (`amp_v`) | at least 0.6 V | 1.129 V | 1.149 V | 1.136 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
 | supply_current (`idd_ma`) | at most 8 mA | 3.28 mA | | | met at tt, the only corner it bounds |
-| startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 25.3 ns | 33.2 ns | 22.0 ns | met |
-| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.259 GHz | 2.345 GHz | 2.235 GHz | met |
-| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.613 GHz | 2.563 GHz | 2.654 GHz | met |
-| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.13, 0.36 and 0.55 code against the plan's 0.5, pending |
-| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.56 mV | | | met |
-| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.8673 V | 1.8323 V | 1.9798 V | met |
-| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.210 code | | | met |
-| disabled_swing, the project's own (`swing_mv`) | at most 10 mV | 8e-12 mV | 5e-11 mV | 6e-10 mV | met |
-| phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -126.20 dBc/Hz | -120.97 dBc/Hz | -118.96 dBc/Hz | met |
-| phase_noise_stretch | at most -118 dBc/Hz | -126.20 dBc/Hz | -120.97 dBc/Hz | -118.96 dBc/Hz | stretch, met, gates nothing |
-| model_agreement (`amp_error_pct`) | at most 5% | 1.26% | 1.05% | 2.92% | met, at the model's searched code (13, 12, 14) |
+| startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 26.5 ns | 34.9 ns | 23.0 ns | met |
+| tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.262 GHz | 2.348 GHz | 2.238 GHz | met |
+| tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.618 GHz | 2.568 GHz | 2.659 GHz | met |
+| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.12, 0.36 and 0.54 code against the plan's 0.5, pending |
+| comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.61 mV | | | met |
+| oxide_stress (`vox_max_v`) | at most 1.98 V | 1.8479 V | 1.8085 V | 1.9797 V | met |
+| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.206 code | | | met |
+| disabled_swing, the project's own (`swing_mv`) | at most 10 mV | 6e-11 mV | 5e-11 mV | 7e-11 mV | met |
+| phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -126.01 dBc/Hz | -121.35 dBc/Hz | -118.58 dBc/Hz | met |
+| phase_noise_stretch | at most -118 dBc/Hz | -126.01 dBc/Hz | -121.35 dBc/Hz | -118.58 dBc/Hz | stretch, met, gates nothing |
+| model_agreement (`amp_error_pct`) | at most 5% | 1.20% | 0.93% | 2.87% | met, at the model's searched code (13, 12, 14) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met (Icarus, no corner) |
 | flow_setup_slow, flow_setup_fast (`setup_slack_slow_ns`, `setup_slack_fast_ns`) | at least 0 ns | 11.397 ns, 15.278 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.299 ns, 0.230 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
-`signoff run signoff/vco.toml` ended SIGNOFF PASS in that run (spec group 2164 s, its three faults 724 s). The leaves' own configurations gave SIGNOFF PASS for peak_det, strongarm, tail, threshold and varactor, and xcp stays open on its negative-conductance row (pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31, and the tail node, now held under the rail while EN is low, rose at most 7 mV after EN at every corner. The stress bench's search raised FAST and gave its figure at every corner. The planted faults were caught in the same run: `logic_keeps_wrong_bit` gave 146 failures of the logic bench, `startup_floor_width` left the core unstarted at every corner (t90 beyond the 547 ns record), and `tail_filter_tap`, rebuilt from its patched layout, took the model's phase noise at ss to -107.9 dBc/Hz (-123.0 at tt), and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. Rows and cases that are not met are listed, with their best figure and the reason, in `signoff/pending`.
+`signoff run signoff/vco.toml` ended SIGNOFF PASS in that run (spec group 2437 s, its three faults 1045 s). The leaves' own configurations gave SIGNOFF PASS for interface, peak_det, rail, strongarm, tail, tail_dac, threshold and varactor, and SIGNOFF OPEN for xcp on its negative-conductance row and for bias on its current row (both pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31. The planted faults were caught in the same run: `logic_keeps_wrong_bit` gave 146 failures of the logic bench, `startup_floor_width` (the floor's length slipped from 2 to 20 um in the drawn DAC and its schematic) left the core unstarted at every corner (t90 beyond the 547 ns record), `tail_filter_tap`, rebuilt from its patched layout, took the model's phase noise to -104.2 dBc/Hz at ff and under the limit at two corners, and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. Rows and cases that are not met, the crossings' misses among them, are listed with their best figure and the reason in `signoff/pending`.
 
 ## Commands
 
@@ -165,23 +165,24 @@ In `signoff sim signoff/vco.toml flow --corner tt_027C_1v80` on commit de4d2eb, 
 
 ## CPU time of the benches
 
-The first table gives each bench's wall time in the clean-clone `.ci/run` on commit 170a9bc, from the times of the files in its run folders. signoff ran the benches of the three corners side by side, and for the run's first 25 minutes another clean-clone run and other work shared the 8 cores too (a load of 15 to 20), so these wall times are several times those of a bench alone and overlap each other. CPU times per bench were not recorded in that run.
+The table gives each bench's wall time in the clean-clone `.ci/run` on commit 4fcdfe4, alone on the 8 cores, from the times of the files in its run folders. signoff ran the benches of the three corners side by side, so the wall times overlap each other and each bench shared the cores with the others. CPU times per bench were not recorded in that run.
 
 | bench | runs at each corner | wall time in CI, tt, ss, ff |
 |---|---|---|
-| system | the VCTRL of 2.440 GHz (3 runs of 160 ns at code 16, two at a time), then 1 whole-VCO run of 1.42 us with the logic | 804, 869, 804 s |
-| startup | 2 whole-VCO runs of 0.6 us with the logic, VCTRL 0.2 and 1.6 V | 338, 350, 331 s |
-| tuning | the VCTRL of 2.440 GHz, 1 search, then 2 runs of 0.4 us | 918, 1026, 746 s |
-| calibration | the VCTRL of 2.440 GHz, then 1 search and a staircase of 3.3 us side by side | 1247, 1228, 1130 s |
-| stress | the VCTRL of 2.440 GHz, 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 681, 758, 700 s |
-| disabled | 1 whole-VCO run of 0.4 us with EN low | 66, 67, 69 s |
-| model | the VCTRL of 2.440 GHz beside 2 pair and 3 tank runs, 1 detector and threshold run, 2 whole-VCO impulse runs of 448 ns (run again once at the measured period when the first period misses) and 2 `.noise` runs | 783, 742, 376 s |
-| comparator | 30 mismatch samples at tt | 20 to 27 s a sample |
-| chain | 30 mismatch samples at tt | 66 to 84 s a sample |
-| logic | Icarus, both testbenches | 1 s |
-| flow | the stock flow, then one timing session at each Liberty corner | 149 s |
+| system | the VCTRL of 2.440 GHz (3 runs of 160 ns at code 16, two at a time), then 1 whole-VCO run of 1.42 us with the logic | 704, 730, 652 s |
+| startup | 2 whole-VCO runs of 0.6 us with the logic, VCTRL 0.2 and 1.6 V | 240, 254, 240 s |
+| tuning | the VCTRL of 2.440 GHz, 1 search, then 4 runs of 0.4 us (VCTRL 0.2, 0.4, 0.7 and 1.6 V) | 964, 980, 1026 s |
+| calibration | the VCTRL of 2.440 GHz, then 1 search and a staircase of 3.3 us side by side | 1595, 1585, 1574 s |
+| stress | the VCTRL of 2.440 GHz, 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 928, 1015, 912 s |
+| disabled | 1 whole-VCO run of 0.4 us with EN low | 88, 71, 80 s |
+| model | the VCTRL of 2.440 GHz beside 2 pair and 3 tank runs, 1 detector and threshold run, 2 whole-VCO impulse runs of 448 ns (run again once at the measured period when the first period misses) and 2 `.noise` runs | 1009, 875, 431 s |
+| comparator | 30 mismatch samples at tt | 18 to 39 s a sample |
+| chain | 30 mismatch samples at tt | 60 to 82 s a sample |
+| logic | Icarus, both testbenches | under 1 s |
+| flow | the stock flow, then one timing session at each Liberty corner | 157 s |
+| the ten leaves' own configurations | DRC in both decks, LVS, extraction and one row at three corners each | 2 minutes for all ten, extraction included |
 
-Measured alone or nearly so: finding the VCTRL of 2.440 GHz took 58 s of wall time and 83 s of CPU time at tt (the three short runs through `benches/vcodeck.py` on commit e70aa48), and the disabled bench 55 s and 52 s at tt. The older table of one bench at a time at tt (commit da5ce3c, schematic) gave 148 s of CPU time for the system bench, 214 s for tuning, 411 s for calibration, 200 s for stress and 492 s for the model, before each gained the three short runs. The whole `.ci/run` on commit 170a9bc took 52.7 minutes of wall time and 302 minutes of CPU time, the first 25 minutes beside other work, over the 30 minutes that CI aims at, because every searching bench now finds its VCTRL itself, start-up runs at both VCTRL ends, and the model runs at three corners and again under its fault. The whole `.ci/run` on commit d4ef24e, before this change and alone on the 8 cores, took 32.7 minutes.
+In that run the build and the tests took about 1 minute, the leaves' configurations 2 minutes, the spec group of `signoff/vco.toml` 40 minutes and its three faults 17 minutes, 60.5 minutes of wall time and 397 minutes of CPU time in all, over the 30 minutes that CI aims at. The critical path is the calibration bench, about 26 minutes a corner, whose staircase of 3.3 us runs beside the other benches' searches. Drawing the four leaves added about 2 minutes of build and sign-off. The tuning bench's two inner points of VCTRL run beside its ends.
 
 ## Files
 

@@ -10,35 +10,37 @@ The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of 
 | temperature | -40 | 27 | 85 | C |
 | bias current into IREF | | 10 | | uA |
 | VCTRL, tuning | 0.2 | | 1.6 | V |
-| VCTRL during the search, at 2.440 GHz (code 16) | 0.40 (ss) | 0.55 (tt) | 0.72 (ff) | V |
+| VCTRL during the search, at 2.440 GHz (code 16) | 0.39 (ss) | 0.54 (tt) | 0.71 (ff) | V |
 | search clock CLK | | 50 | | MHz |
 
 ## Performance
 
-The transistor figures are from the whole sign-off run of `.ci/run` on a clean clone of commit 170a9bc, with xcp, tail, comparator, peak detector and threshold simulated from their extracted layout with parallel fingers merged, the varactor from its extraction finger by finger, and the tail DAC, bias, rail and coil as schematic. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz. The phase noise is the model's estimate from the same run, and says so. The specification's limits are in the last column but one.
+The transistor figures are from the whole sign-off run of `.ci/run` on a clean clone of commit 4fcdfe4, with every leaf simulated from its extracted layout (parallel fingers merged, the varactor finger by finger) and the wires between the leaves as the floorplan's estimated loads. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz. The phase noise is the model's estimate from the same run, and says so. The specification's limits are in the last column but one.
 
 | quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | limit | source |
 |---|---|---|---|---|---|
-| VCTRL at 2.440 GHz, code 16 | 0.552 V | 0.403 V | 0.715 V | | transistors, every searching bench |
+| VCTRL at 2.440 GHz, code 16 | 0.543 V | 0.394 V | 0.707 V | | transistors, every searching bench |
 | searched code | 13 | 13 | 15 | | transistors, system and calibration |
 | knee code of a code staircase | 12 | 14 | 16 | searched within 1 | transistors, calibration |
-| knee margin, DET against VTH | 0.13 code | 0.36 code | 0.55 code | | transistors, calibration |
-| DET against VTH at the knee | 27.4 mV a code | 20.5 mV a code | 26.4 mV a code | | transistors, calibration |
+| knee margin, DET against VTH | 0.12 code | 0.36 code | 0.54 code | | transistors, calibration |
+| DET against VTH at the knee | 28.8 mV a code | 21.0 mV a code | 28.2 mV a code | | transistors, calibration |
 | model's knee code, searched code | 14, 13 | 12, 12 | 16, 14 | | model |
 | enable to code set and held | 857 ns | 857 ns | 857 ns | 1000 ns | transistors, system |
 | differential peak after the search | 1.129 V | 1.149 V | 1.136 V | 0.6 V or more | transistors, system |
 | supply current after the search | 3.28 mA | 2.99 mA | 3.94 mA | 8 mA at tt | transistors, system |
-| frequency at VCTRL 0.2 V and 1.6 V, searched code | 2.259, 2.613 GHz | 2.345, 2.563 GHz | 2.235, 2.654 GHz | 2.38 or less, 2.50 or more | transistors, tuning |
-| mean K_VCO over VCTRL 0.2 to 1.6 V | 253 MHz/V | 156 MHz/V | 299 MHz/V | | transistors, tuning |
-| start-up at code 0, EN to 90%, VCTRL 0.2 and 1.6 V | 25.3, 20.6 ns | 33.2, 28.8 ns | 22.0, 17.0 ns | 200 ns | transistors, startup |
-| settled differential peak at code 0, VCTRL 0.2 and 1.6 V | 0.179, 0.452 V | 0.258, 0.401 V | 0.131, 0.430 V | | transistors, startup |
-| phase noise at 1 MHz after the search | -126.2 dBc/Hz | -121.0 dBc/Hz | -119.0 dBc/Hz | -112 (-118 stretch) | model, estimate |
-| model's amplitude against the transistors' | 1.3% | 1.0% | 2.9% | 5% | model and transistors |
-| comparator offset, sigma of 30 samples | 3.56 mV | | | 4 mV | transistors, comparator |
-| detection-chain decision point, sigma of 30 samples | 0.210 code | | | 0.3 code | transistors, chain |
-| largest oxide voltage, code 31 and a search | 1.867 V | 1.832 V | 1.980 V (1.97978) | 1.98 V | transistors, stress |
+| frequency at VCTRL 0.2, 0.4, 0.7 and 1.6 V, searched code | 2.262, 2.358, 2.512, 2.618 GHz | 2.348, 2.450, 2.548, 2.568 GHz | 2.238, 2.286, 2.432, 2.659 GHz | 2.38 or less at 0.2 V, 2.50 or more at 1.6 V | transistors, tuning |
+| mean K_VCO over VCTRL 0.2 to 1.6 V | 254 MHz/V | 157 MHz/V | 300 MHz/V | | transistors, tuning |
+| start-up at code 0, EN to 90%, VCTRL 0.2 and 1.6 V | 26.5, 21.8 ns | 34.9, 30.5 ns | 23.0, 18.0 ns | 200 ns | transistors, startup |
+| settled differential peak at code 0, VCTRL 0.2 and 1.6 V | 0.182, 0.455 V | 0.260, 0.404 V | 0.135, 0.433 V | | transistors, startup |
+| phase noise at 1 MHz after the search | -126.0 dBc/Hz | -121.4 dBc/Hz | -118.6 dBc/Hz | -112 (-118 stretch) | model, estimate |
+| model's amplitude against the transistors' | 1.2% | 0.9% | 2.9% | 5% | model and transistors |
+| comparator offset, sigma of 30 samples | 3.61 mV | | | 4 mV | transistors, comparator |
+| detection-chain decision point, sigma of 30 samples | 0.206 code | | | 0.3 code | transistors, chain |
+| largest oxide voltage, code 31 and a search | 1.848 V | 1.809 V | 1.980 V (1.97971) | 1.98 V | transistors, stress |
 
-The model's knee is the calibration bench's rule applied to the model's own amplitudes, and it lies two codes above the transistors' at tt and two under at ss. The model's amplitude is compared at the model's own searched code. At code 0 with VCTRL 0.2 V the core settles at only 0.13 V at ff, because the pairs' negative conductance there is 1.1 times the coil's loss against the planned 2 (pending). The knee margin is under the plan's 0.5 code at tt and ss (pending, design notes).
+The model's knee is the calibration bench's rule applied to the model's own amplitudes, and it lies two codes above the transistors' at tt and two under at ss. The model's amplitude is compared at the model's own searched code. At code 0 with VCTRL 0.2 V the core settles at only 0.135 V at ff, because the pairs' negative conductance there is 1.1 times the coil's loss against the planned 2 (pending). The knee margin is under the plan's 0.5 code at tt and ss (pending, design notes). The comparator's offset and the chain's sigma are simulated with the comparator, detector, threshold, bias and rail extracted and the benches' own kit buffers from the kit's SPICE netlists.
+
+The corners of the limits are not the whole range. At the crossings (corner record, Crossings, on commit 0893f07) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and the comparator's output buffer sees 2.085 V at ss with 1.98 V and passives high. All three are pending.
 
 ## Disabled
 
@@ -56,19 +58,25 @@ With EN low the tail switch is open, a 4/2 hold on CLEAR keeps the tail node und
 
 The supply current includes the 10 uA chip bias of the bench. The hold-clearing switches of the detector and the threshold take the largest share, because they pull against their followers while EN is low.
 
+## Start-up
+
+The slowest start at the corners of the limits is at ss with VCTRL 0.2 V. The envelope overshoots while the tank's common mode falls from the supply after enable, then settles without ringing.
+
+![Start-up envelope at code 0 at the slowest corner and VCTRL end](startup.png)
+
 ## Phase noise
 
-The estimate follows the impulse-sensitivity expression of Hajimiri and Lee, "A general theory of phase noise in electrical oscillators". The impulse sensitivity of the tank and of the tail node comes from charge impulses injected into the whole VCO forced to the searched code at the channel's VCTRL, 16 phases a node in one run, and the noise densities from `.noise` of the blocks at their operating points. The forced VCO ran at 2.440, 2.453 and 2.436 GHz (tt, ss, ff). Each impulse is small enough that doubling it nearly doubles the phase shift: the ratio was 1.960 and 2.219 (tank and tail) at tt, 1.994 and 1.987 at ss, and 1.986 and 2.029 at ff. VCTRL is driven from a noiseless source, so the loop's own noise on VCTRL adds through K_VCO. The shares at 1 MHz in the same run were:
+The estimate follows the impulse-sensitivity expression of Hajimiri and Lee, "A general theory of phase noise in electrical oscillators". The impulse sensitivity of the tank and of the tail node comes from charge impulses injected into the whole VCO forced to the searched code at the channel's VCTRL, 16 phases a node in one run, and the noise densities from `.noise` of the blocks at their operating points. Each impulse is small enough that doubling it nearly doubles the phase shift: the ratio was 1.983 and 2.080 (tank and tail) at tt, 2.013 and 1.973 at ss, and 2.002 and 2.030 at ff. VCTRL is driven from a noiseless source, so the loop's own noise on VCTRL adds through K_VCO. The shares at 1 MHz in the same run were:
 
 | source | node | tt white | tt flicker | ss white | ss flicker | ff white | ff flicker |
 |---|---|---|---|---|---|---|---|
-| cross-coupled pairs | tank | -128.0 | -162.7 | -128.7 | -162.8 | -126.7 | -153.1 |
-| coil's series resistance | tank | -132.0 | | -132.4 | | -131.1 | |
-| varactors | tank | -155.6 | | -155.7 | | -154.6 | |
-| tail device with filter, reference, DAC and bias | tail | -139.9 | -141.2 | -132.2 | -123.2 | -129.5 | -121.0 |
-| threshold's sense network | tail | -156.9 | -150.7 | -148.6 | -131.5 | -146.5 | -131.7 |
+| cross-coupled pairs | tank | -128.2 | -156.6 | -128.7 | -169.4 | -126.7 | -153.7 |
+| coil's series resistance | tank | -132.2 | | -132.5 | | -131.1 | |
+| varactors | tank | -155.8 | | -155.8 | | -154.6 | |
+| tail device with filter, reference, DAC and bias | tail | -138.8 | -136.7 | -132.7 | -123.7 | -129.1 | -120.5 |
+| threshold's sense network | tail | -155.8 | -146.2 | -149.0 | -132.0 | -146.1 | -131.2 |
 
-All in dBc/Hz. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure. At tt the tank's sensitivity to the tail node is small at this VCTRL, and the pairs' and the coil's white noise set it.
+All in dBc/Hz. At ss and ff the tail's flicker noise, converted to frequency through the tail node's mean sensitivity, sets the figure. At tt the pairs' and the coil's white noise set it.
 
 ![Phase noise against offset at the three corners, model estimate](model_phase_noise.png)
 
@@ -76,15 +84,23 @@ All in dBc/Hz. At ss and ff the tail's flicker noise, converted to frequency thr
 
 ## Tuning
 
-The transistor figures above come from the whole VCO at each VCTRL end. The model's curve below, from the tank's capacitance at the searched code, gives 2.264 to 2.626 GHz at tt, 2.317 to 2.583 GHz at ss and 2.255 to 2.669 GHz at ff in the same run. In the band its level of VCTRL for 2.440 GHz differs from the transistors' (0.562, 0.476 and 0.678 V against 0.552, 0.403 and 0.715 V), so the model takes its VCTRL from the transistors, as the loop does.
+The transistors' curve comes from the whole VCO at the searched code, each VCTRL point from its own operating point. The band sits on the steep part of each curve, between VCTRL 0.31 and 0.79 V over the corners of the limits and the edge channels (corner record, Channels). The model's curve, from the tank's capacitance at its searched code, gives 2.268 to 2.631 GHz at tt, 2.321 to 2.588 GHz at ss and 2.258 to 2.675 GHz at ff in the same run. Its own level of VCTRL for 2.440 GHz differs from the transistors' (0.553, 0.466 and 0.670 V against 0.543, 0.394 and 0.707 V), so the model takes its VCTRL from the transistors, as the loop does.
+
+![Frequency against VCTRL at the searched code, transistors](tuning.png)
 
 ![Frequency against VCTRL at the searched code, model](model_tuning.png)
 
 ## Calibration
 
-The search keeps the tail current at the knee of amplitude against current, with VCTRL held at the channel. The plot below was made by `tools/plots.py` from the calibration staircases of an older schematic run on commit 4f31cc4, at VCTRL 0.9 V and before the threshold was moved onto the tail node, and was not made again, so it shows the older design. The knee and searched codes of the present design are in the table above, and those at 2.402 and 2.480 GHz in the corner record (Channels).
+The search keeps the tail current at the knee of amplitude against current, with VCTRL held at the channel. The plot shows the calibration bench's staircases of the same run, with each corner's knee and searched code. The knee and searched codes at 2.402 and 2.480 GHz are in the corner record (Channels).
 
 ![Amplitude and DET minus VTH against code at the three corners](staircase.png)
+
+## Comparator offset
+
+The offset of the untrimmed comparator over its 30 fixed-seed mismatch samples at tt, at the typical knee's common mode, from the same run.
+
+![Comparator offset over 30 mismatch samples](comparator_offset.png)
 
 ## Search logic
 
