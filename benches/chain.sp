@@ -22,7 +22,7 @@ rbias vdd iref 10meg
 
 * code position: code 12 held, code 13 held, then from three codes below 12 to three above 13,
 * because mismatch moves the decision by more than a code
-vposition position 0 pwl(0 0 300n 0 301n 1 600n 1 601n -3 700n -3 2700n 4)
+vposition position 0 pwl(0 0 300n 0 301n 1 600n 1 601n -3 700n -3 1900n 4)
 
 * tank nodes and tail node from stiff bench sources, moved along the code position
 btankp tankp 0 v = ({crest0}+{trough0})/2 + ({crest1}+{trough1}-{crest0}-{trough0})/2*v(position)
@@ -57,7 +57,7 @@ xload out 0 0 vlogic vlogic load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(vth) v(det) v(out) v(clk) v(vlogic)
-tran 20p 2700n 0 20p
+tran 20p 1900n 0 20p
 
 let half = v(vlogic)[0] / 2
 let difference = v(det) - v(vth)
@@ -71,7 +71,7 @@ let flip = -1
 meas tran below avg difference from=200n to=300n
 meas tran above avg difference from=500n to=600n
 meas tran before find v(out) at=695n
-meas tran after find v(out) at=2695n
+meas tran after find v(out) at=1895n
 meas tran flip when v(out)=$&half fall=1 td=700n
 
 * the decision that flipped the output was taken at the last strobe edge before it

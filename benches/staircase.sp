@@ -32,7 +32,7 @@ rcode4 c4 code4 100
 set num_threads=1
 save outp outn xvco.det xvco.vth xvco.tail xvco.xtail.drain xvco.xthr.top
 * mirror current probes
-tran 10p 3.3u 0 10p
+tran 20p 3.3u 0 20p
 * mirror currents
 let det = v(xvco.det)
 let vth = v(xvco.vth)

@@ -43,7 +43,7 @@ alogic_out [done_d cmp_clk_d fast_d code4_d code3_d code2_d code1_d code0_d]
 .control
 set num_threads=1
 save outp outn en_pin fast code0 code1 code2 code3 code4 xvco.gate
-tran 10p 600n 0 10p
+tran 20p 600n 0 20p
 
 * tail gate across the enable edge
 let half = 0.5*v(en_pin)[length(time)-1]

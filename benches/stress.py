@@ -60,8 +60,10 @@ def devices_of(name, text, env):
 env = vcodeck.environment()
 band = vcodeck.band_vctrl(env)
 print(f"vctrl_band_v = {band:.6g}")
-RUNS["stress_search"] = ("system.sp", 1.42e-6, [("vctrl_dc=0.9", f"vctrl_dc={band:.4f}")], "save outp outn done",
-                         "wrdata system.txt")
+# the oxide maximum is read from the samples, so the search keeps the 10 ps step of the forced runs
+RUNS["stress_search"] = ("system.sp", 1.42e-6, [("vctrl_dc=0.9", f"vctrl_dc={band:.4f}"),
+                                               ("tran 20p 1.42u 0 20p", "tran 10p 1.42u 0 10p")],
+                         "save outp outn done", "wrdata system.txt")
 texts = {deck: vcodeck.assemble(BENCH / deck, env) for deck in ("forced.sp", "system.sp")}
 devices = {deck: devices_of(Path(deck).stem, text, env) for deck, text in texts.items()}
 if [device.name for device in devices["forced.sp"]] != [device.name for device in devices["system.sp"]]:

@@ -44,7 +44,10 @@ alogic_out [done_d cmp_clk_d fast_d code4_d code3_d code2_d code1_d code0_d]
 .control
 set num_threads=1
 save outp outn done fast en_pin cmp code0 code1 code2 code3 code4 i(v.xfixture.vsupply) xvco.gate xvco.det xvco.vth
-tran 10p 1.42u 0 10p
+tran 20p 1.42u 0 20p
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 wrdata system.txt v(outp) v(outn) v(xvco.det) v(xvco.vth) v(xvco.gate) v(cmp) v(fast) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 let half = 0.5*v(en_pin)[length(time)-1]
@@ -86,11 +89,13 @@ end
 let last = length(time) - 1
 let code = 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half)
 let code = code + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
-let amp_v = (vd_max - vd_min)/2
+let window_start_ns = t0*1e9
+let window_stop_ns = t1*1e9
 let idd_ma = -isupply*1e3
 let cal_time_ns = (done_time - en_time)*1e9
 let gate_drift_mv = (gate_done - gate_end)*1e3
-echo "amp_v = $&amp_v"
+echo "window_start_ns = $&window_start_ns"
+echo "window_stop_ns = $&window_stop_ns"
 echo "cal_time_ns = $&cal_time_ns"
 echo "idd_ma = $&idd_ma"
 echo "code = $&code"
