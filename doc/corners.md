@@ -46,31 +46,34 @@ The margin is as defined under Knee margin, and the slope is DET minus VTH from 
 
 ## Crossings
 
-One nominal run of each block's shortest bench at the four crossings, `make crossings` on commit 0893f07, two benches at a time on the 8 cores beside lighter work (load 3 to 5), with xcp, tail, comparator, detector and threshold extracted with merged fingers, the varactor extracted finger by finger, and the tail DAC, bias, rail and interface still schematic, with the wire loads of that commit. No bench ran past its limit. Every searching bench first finds the VCTRL where code 16 runs at 2.440 GHz at that crossing. The detection chain was run a second time at each crossing's own knee, with the tank and tail-node levels of the knee code and the next from that crossing's calibration staircase (`signoff sim crossings/vco.toml chain --samples 0 --at crest0=... --at tail1=...` on the same commit).
+One nominal run of each block's shortest bench at the four crossings, `make crossings` on commit 336de34, two benches at a time on the 8 cores (load 2 to 11, with single-corner design runs beside it), with every leaf drawn and extracted and the wires of the floorplan. No bench ran past its limit, and the whole run took 72 minutes. Every searching bench first finds the VCTRL where code 16 runs at 2.440 GHz at that crossing. The detection chain was run a second time at each crossing's own knee, with the tank and tail-node levels of the knee code and the next from that crossing's calibration staircase (`signoff sim crossings/vco.toml chain --samples 0 --at crest0=... --at tail1=...` on the same commit).
 
 | bench, figure | limit | ss, 1.98 V, high | ff, 1.62 V, low | ss, 1.62 V, low | ff, 1.98 V, high |
 |---|---|---|---|---|---|
-| start-up, t90 at VCTRL 0.2 and 1.6 V | at most 200 ns | 24.3, 21.0 ns | 25.6, 20.2 ns | 24.0, 20.3 ns | not started at 0.2 V (missed), 24.4 ns |
-| start-up, settled peak at code 0, VCTRL 0.2 and 1.6 V | | 0.244, 0.459 V | 0.084, 0.391 V | 0.311, 0.478 V | 0.009 mV, 0.355 V |
-| VCTRL at 2.440 GHz, code 16 | 0.2 to 1.6 V | 0.677 V | 0.445 V | 0.056 V by extrapolation (missed) | 0.995 V |
-| tuning, f_low and f_high at the searched code | at most 2.38, at least 2.50 GHz | 2.217, 2.580 GHz | 2.312, 2.641 GHz | not measured, code 16 at 2.542 GHz at VCTRL 0.35 V (missed) | 2.145, 2.513 GHz |
-| calibration, knee and searched code | within 1 code | 13, 12 | 15, 16 | not measured | 16, 15 |
-| calibration, crossing and margin | | 12.14, 0.14 code | 16.82, 0.18 code | | 15.72, 0.72 code |
-| calibration, DET against VTH at the knee | | 29.2 mV a code | 22.6 mV a code | | 22.7 mV a code |
-| stress, largest oxide voltage | at most 1.98 V | 2.085 V (missed) | 1.662 V | not measured | 1.9797 V |
-| comparator, nominal offset and hysteresis | | 1.88, 0.65 mV | 2.47, -1.57 mV | 3.24, 2.11 mV | 1.10, 0.08 mV |
-| detection chain, decision point from the knee, typical stimulus | | 1.78 code | 0.01 code | -0.63 code | 2.58 codes |
-| detection chain, decision point from the knee, own knee | | -0.63 code | 1.94 codes | not measured | 0.17 code |
+| start-up, t90 at VCTRL 0.2 and 1.6 V | at most 200 ns | 25.6, 22.3 ns | 27.0, 21.4 ns | 25.3, 21.6 ns | not started at 0.2 V (missed), 25.7 ns |
+| start-up, settled peak at code 0, VCTRL 0.2 and 1.6 V | | 0.246, 0.462 V | 0.089, 0.393 V | 0.313, 0.481 V | 0.022 mV, 0.358 V |
+| VCTRL at 2.440 GHz, code 16 | 0.2 to 1.6 V | 0.667 V | 0.437 V | 0.044 V by extrapolation (missed) | 0.983 V |
+| tuning, f_low and f_high at the searched code | at most 2.38, at least 2.50 GHz | 2.220, 2.584 GHz | 2.316, 2.646 GHz | not measured (missed) | 2.148, 2.517 GHz |
+| tuning, searched code | | 12 | 16 | | 15 |
+| calibration, knee and searched code | within 1 code | 13, 12 | 15, 16 | not measured | 15, 15 |
+| calibration, crossing and margin | | 12.15, 0.15 code | 16.79, 0.21 code | | 15.72, 1.28 code |
+| calibration, DET against VTH at the knee | | 26.0 mV, 27.5 mV a code | -37.1 mV, 21.8 mV a code | | -21.1 mV, 29.3 mV a code |
+| stress, largest oxide voltage | at most 1.98 V | 2.064 V (missed) | 1.646 V | not measured | 1.9797 V |
+| comparator, nominal offset and hysteresis | | 1.88, 0.65 mV | 2.47, -1.58 mV | 3.24, 2.11 mV | 1.11, 0.08 mV |
+| detection chain, decision point from the knee, typical stimulus | | 1.78 codes | 0.01 code | -0.63 code | 2.58 codes |
+| detection chain, decision point from the knee, own knee | | -0.72 code | 2.05 codes | not measured | 1.23 codes |
 | disabled, swing after the kick | at most 10 mV | under 1e-9 mV | under 1e-9 mV | under 1e-9 mV | under 1e-9 mV |
 | disabled, supply current | | 1.32 mA | 0.93 mA | 0.79 mA | 1.28 mA |
 
-At ss with 1.62 V and passives low the VCO cannot reach the band at all: code 16 runs at 2.542 GHz with VCTRL at 0.35 V and at 2.680 GHz at 0.75 V (the two runs of the band search), so the 2.440 GHz level would lie near 0.06 V, under the control range, and the tuning, calibration and stress benches stop there with no figure. Slow, cold devices raise the varactors' threshold, so at a given VCTRL less of each varactor's channel forms, and the MIMs are at their low end. Against ff at 1.98 V with passives high, the frequency at VCTRL 0.2 V differs by about 16%, as much as the tuning range of one corner, so no fixed shift of the tank covers 2.38 to 2.50 GHz at both (design notes, Tuning range at the slow crossing).
+The misses are those of the run before the four leaves were drawn (`make crossings` on commit 0893f07, with the tail DAC, bias, rail and interface schematic), and the figures moved little: the settled peaks and start-up times by under 2 ns, the tuning ends by under 6 MHz, the knees by at most one code (16 to 15 at ff with 1.98 V and passives high), and the oxide at ss with 1.98 V and passives high from 2.085 to 2.064 V.
 
-At ff with 1.98 V and passives high the core does not start at code 0 with VCTRL at 0.2 V: the envelope rises to about 0.77 V while the tank's common mode settles after enable and then decays to 0.009 mV, the margin of the pairs' negative conductance that the pending pair row states. At 1.6 V it starts in 24.4 ns.
+At ss with 1.62 V and passives low the VCO cannot reach the band at all: code 16 runs at 2.542 GHz with VCTRL at 0.35 V and at 2.680 GHz at 0.75 V (the two runs of the band search), so the 2.440 GHz level would lie near 0.04 V, under the control range, and the tuning, calibration and stress benches stop there with no figure. Against ff at 1.98 V with passives high, the frequency at VCTRL 0.2 V differs by about 16%, as much as the tuning range of one corner (design notes, Tuning range at the slow crossing).
 
-The oxide miss at ss with 1.98 V and passives high is the comparator's output buffer in the interface (`xbuf_cmp`, its nfet's gate to source), 2.085 V during the search: the comparator's reset lifts its latch nodes above its own clamped rail, and at -40 C with 1.98 V the rail's lvt diodes barely clamp. At ff with 1.98 V and passives high the largest voltage is the supply itself across a DAC switch's gate and bulk at code 31. The calibration at the three crossings that reach the band is within one code, with margins under the plan's 0.5 code at two of them.
+At ff with 1.98 V and passives high the core does not start at code 0 with VCTRL at 0.2 V: the envelope rises while the tank's common mode settles after enable and then decays to 0.022 mV, the margin of the pairs' negative conductance that the pending pair row states. At 1.6 V it starts in 25.7 ns (design notes, Start-up at ff with passives high).
 
-The crossing run was made before the tail DAC, bias, rail and interface were drawn and before the wires took the floorplan's lengths. Those changes moved the system bench at tt by less than its printed digits (1.129 V, 857 ns, 3.28 mA on commit cdc62ed, schematic and drawn alike), and the crossings were not run again on the drawn leaves.
+The oxide miss at ss with 1.98 V and passives high is now inside the comparator (`xvco.xcmp.xm4`, gate to bulk, 2.064 V during the search, with `xm25` and `xm22` at 2.063 V gate to drain): the comparator's reset lifts its latch nodes above its own clamped rail, and at -40 C with 1.98 V the rail's lvt diodes barely clamp. At ff with 1.98 V and passives high the largest voltage is the supply itself across a DAC switch's gate and bulk at code 31. The calibration at the three crossings that reach the band is within one code, with margins under the plan's 0.5 code at two of them.
+
+The design attempts made on these misses, with their runs, are in the design notes (Start-up at ff with passives high, Tuning range at the slow crossing).
 
 ## Chip bias
 
