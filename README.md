@@ -31,20 +31,20 @@ Each leaf is one subcircuit in `spice/` (`xcp`, `tail`, `tail_dac`, `bias`, `var
 
 ## Results
 
-The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/run` on a clean clone of commit 4fcdfe4, with an empty HOME, alone on the 8 cores. Every leaf was simulated from its extracted layout, with parallel fingers merged but for the varactor, which is simulated finger by finger, and the wires between the leaves as the floorplan's estimated loads. The comparator-offset and chain rows are called "met on the schematic" by signoff, because their benches drive the comparator through their own kit buffers, which are simulated from the kit's SPICE netlists; the comparator, detector, threshold, bias and rail in those benches are extracted. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz, 0.543, 0.394 and 0.707 V at tt, ss and ff. The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
+The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/run` on a clean clone of commit 4958547, with an empty HOME, alone on the 8 cores. Every leaf was simulated from its extracted layout, with parallel fingers merged but for the varactor, which is simulated finger by finger, and the wires between the leaves as the floorplan's estimated loads. The comparator-offset and chain rows are called "met on the schematic" by signoff, because their benches drive the comparator through their own kit buffers, which are simulated from the kit's SPICE netlists; the comparator, detector, threshold, bias and rail in those benches are extracted. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz, 0.543, 0.394 and 0.707 V at tt, ss and ff. The phase-noise and agreement rows come from the model, the flow rows from the routed logic, which has no SPICE corner, so their figures stand in the tt column.
 
 | row | limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | status |
 |---|---|---|---|---|---|
-| function_typical, function (`amp_v`) | at least 0.6 V | 1.129 V | 1.149 V | 1.136 V | met |
+| function_typical, function (`amp_v`) | at least 0.6 V | 1.131 V | 1.145 V | 1.136 V | met |
 | calibration_time (`cal_time_ns`) | at most 1000 ns | 857 ns | 857 ns | 857 ns | met |
-| supply_current (`idd_ma`) | at most 8 mA | 3.28 mA | | | met at tt, the only corner it bounds |
-| startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 26.5 ns | 34.9 ns | 23.0 ns | met |
+| supply_current (`idd_ma`) | at most 8 mA | 3.29 mA | | | met at tt, the only corner it bounds |
+| startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 26.7 ns | 35.1 ns | 23.1 ns | met |
 | tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.262 GHz | 2.348 GHz | 2.238 GHz | met |
 | tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.618 GHz | 2.568 GHz | 2.659 GHz | met |
-| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.12, 0.36 and 0.54 code against the plan's 0.5, pending |
+| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.13, 0.35 and 0.52 code against the plan's 0.5, pending |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.61 mV | | | met |
 | oxide_stress (`vox_max_v`) | at most 1.98 V | 1.8479 V | 1.8085 V | 1.9797 V | met |
-| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.206 code | | | met |
+| chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.198 code | | | met |
 | disabled_swing, the project's own (`swing_mv`) | at most 10 mV | 6e-11 mV | 5e-11 mV | 7e-11 mV | met |
 | phase_noise (`pn_1mhz_dbc`, model estimate) | at most -112 dBc/Hz | -126.01 dBc/Hz | -121.35 dBc/Hz | -118.58 dBc/Hz | met |
 | phase_noise_stretch | at most -118 dBc/Hz | -126.01 dBc/Hz | -121.35 dBc/Hz | -118.58 dBc/Hz | stretch, met, gates nothing |
@@ -54,7 +54,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | flow_hold_slow, flow_hold_fast (`hold_slack_slow_ns`, `hold_slack_fast_ns`) | at least 0 ns | 1.299 ns, 0.230 ns | | | met, slow and fast Liberty, routed and extracted |
 | flow_route (`route_violations`) | at most 0 | 0 | | | met |
 
-`signoff run signoff/vco.toml` ended SIGNOFF PASS in that run (spec group 2437 s, its three faults 1045 s). The leaves' own configurations gave SIGNOFF PASS for interface, peak_det, rail, strongarm, tail, tail_dac, threshold and varactor, and SIGNOFF OPEN for xcp on its negative-conductance row and for bias on its current row (both pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31. The planted faults were caught in the same run: `logic_keeps_wrong_bit` gave 146 failures of the logic bench, `startup_floor_width` (the floor's length slipped from 2 to 20 um in the drawn DAC and its schematic) left the core unstarted at every corner (t90 beyond the 547 ns record), `tail_filter_tap`, rebuilt from its patched layout, took the model's phase noise to -104.2 dBc/Hz at ff and under the limit at two corners, and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. Rows and cases that are not met, the crossings' misses among them, are listed with their best figure and the reason in `signoff/pending`.
+`signoff run signoff/vco.toml` ended SIGNOFF PASS in that run (spec group 2487 s, its three faults 1128 s). The leaves' own configurations gave SIGNOFF PASS for interface, peak_det, rail, strongarm, tail, tail_dac, threshold and varactor, and SIGNOFF OPEN for xcp on its negative-conductance row and for bias on its current row (both pending). The oxide figure at ff is the supply itself across a DAC switch's gate and bulk at code 31. The planted faults were caught in the same run: `logic_keeps_wrong_bit` gave 146 failures of the logic bench, `startup_floor_width` (the floor's length slipped from 2 to 20 um in the drawn DAC and its schematic) left the core unstarted at every corner (t90 beyond the 547 ns record), `tail_filter_tap`, rebuilt from its patched layout, took the model's phase noise to -104.2 dBc/Hz at ff and under the limit at two corners, and the layout fault `tail_drain_via` was caught by LVS in `signoff/tail.toml`. Rows and cases that are not met, the crossings' misses among them, are listed with their best figure and the reason in `signoff/pending`.
 
 ## Commands
 
@@ -165,24 +165,28 @@ In `signoff sim signoff/vco.toml flow --corner tt_027C_1v80` on commit de4d2eb, 
 
 ## CPU time of the benches
 
-The table gives each bench's wall time in the clean-clone `.ci/run` on commit 4fcdfe4, alone on the 8 cores, from the times of the files in its run folders. signoff ran the benches of the three corners side by side, so the wall times overlap each other and each bench shared the cores with the others. CPU times per bench were not recorded in that run.
+The table gives each bench's CPU time and wall time in the clean-clone `.ci/run` on commit 4958547, alone on the 8 cores. The CPU times are the ngspice processes' own, sampled every 5 s from `/proc` during the run and summed over a bench's runs at one corner, so each run's share can read up to 5 s low. The wall times are from the times of the files in the run folders. signoff ran up to eight benches at once, and most of them start several ngspice runs side by side, so the load stood between 10 and 20 and the wall times overlap.
 
-| bench | runs at each corner | wall time in CI, tt, ss, ff |
-|---|---|---|
-| system | the VCTRL of 2.440 GHz (3 runs of 160 ns at code 16, two at a time), then 1 whole-VCO run of 1.42 us with the logic | 704, 730, 652 s |
-| startup | 2 whole-VCO runs of 0.6 us with the logic, VCTRL 0.2 and 1.6 V | 240, 254, 240 s |
-| tuning | the VCTRL of 2.440 GHz, 1 search, then 4 runs of 0.4 us (VCTRL 0.2, 0.4, 0.7 and 1.6 V) | 964, 980, 1026 s |
-| calibration | the VCTRL of 2.440 GHz, then 1 search and a staircase of 3.3 us side by side | 1595, 1585, 1574 s |
-| stress | the VCTRL of 2.440 GHz, 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 928, 1015, 912 s |
-| disabled | 1 whole-VCO run of 0.4 us with EN low | 88, 71, 80 s |
-| model | the VCTRL of 2.440 GHz beside 2 pair and 3 tank runs, 1 detector and threshold run, 2 whole-VCO impulse runs of 448 ns (run again once at the measured period when the first period misses) and 2 `.noise` runs | 1009, 875, 431 s |
-| comparator | 30 mismatch samples at tt | 18 to 39 s a sample |
-| chain | 30 mismatch samples at tt | 60 to 82 s a sample |
-| logic | Icarus, both testbenches | under 1 s |
-| flow | the stock flow, then one timing session at each Liberty corner | 157 s |
-| the ten leaves' own configurations | DRC in both decks, LVS, extraction and one row at three corners each | 2 minutes for all ten, extraction included |
+| bench | runs at each corner | CPU time, tt, ss, ff | wall time in CI, tt, ss, ff |
+|---|---|---|---|
+| system | the VCTRL of 2.440 GHz (3 runs of 160 ns at code 16, two at a time), then 1 whole-VCO run of 1.42 us with the logic | 617, 683, 592 s | 738, 837, 719 s |
+| startup | 2 whole-VCO runs of 0.6 us with the logic, VCTRL 0.2 and 1.6 V | 202, 214, 202 s | 194, 191, 190 s |
+| tuning | the VCTRL of 2.440 GHz, 1 search, then 4 runs of 0.4 us (VCTRL 0.2, 0.4, 0.7 and 1.6 V) | 1195, 1214, 1104 s | 1075, 1148, 1021 s |
+| calibration | the VCTRL of 2.440 GHz, then 1 search and a staircase of 3.3 us side by side | 1243, 1335, 1280 s | 1059, 1288, 1384 s |
+| stress | the VCTRL of 2.440 GHz, 2 listing runs, 2 runs of 0.4 us at code 31 and 1 search of 1.42 us, two at a time | 915, 946, 914 s | 1103, 1164, 1104 s |
+| disabled | 1 whole-VCO run of 0.4 us with EN low | 85, 98, 73 s | 159, 192, 93 s |
+| model | the VCTRL of 2.440 GHz beside 2 pair and 3 tank runs, 1 detector and threshold run, 2 whole-VCO impulse runs of 448 ns at a 5 ps step (run again once at the measured period when the first period misses, as at tt and ss) and 2 `.noise` runs | 1532, 1516, 1068 s | 1154, 1148, 869 s |
+| comparator | 30 mismatch samples at tt | 12 to 20 s a sample, 497 s in all | |
+| chain | 30 mismatch samples at tt, each 1.9 us | 39 to 55 s a sample, 1384 s in all | |
+| logic | Icarus, both testbenches | under 1 s | under 1 s |
+| flow | the stock flow, then one timing session at each Liberty corner | | 160 s |
+| the ten leaves' own configurations | DRC in both decks, LVS, extraction and one row at three corners each | 208 s of ngspice in all | about 3 minutes for all ten, extraction included |
+| fault `startup_floor_width` | the start-up bench at three corners on the patched layout | 145, 154, 110 s | |
+| fault `tail_filter_tap` | the model bench at three corners on the patched layout | 1445, 1414, 927 s | |
 
-In that run the build and the tests took about 1 minute, the leaves' configurations 2 minutes, the spec group of `signoff/vco.toml` 40 minutes and its three faults 17 minutes, 60.5 minutes of wall time and 397 minutes of CPU time in all, over the 30 minutes that CI aims at. The critical path is the calibration bench, about 26 minutes a corner, whose staircase of 3.3 us runs beside the other benches' searches. Drawing the four leaves added about 2 minutes of build and sign-off. The tuning bench's two inner points of VCTRL run beside its ends.
+In that run the build and the tests took about 3 minutes, the leaves' configurations about 3 minutes, the spec group of `signoff/vco.toml` 41 minutes (2487 s) and its three faults 19 minutes (1128 s), 63.5 minutes of wall time in all, over the 30 minutes that CI aims at. The ngspice runs took 389 minutes of CPU time, 315 of them in the spec group, 70 in the faults and 3.5 in the leaves, so on 8 cores the spec group cannot finish in much under 40 minutes. The spec group was CPU-bound, not held by one bench.
+
+The staircase, the searches of the system, tuning and calibration benches and the start-up runs use a 20 ps step, since only levels are read from them, with crests taken from parabolas through the samples. At tt the staircase at 20 ps ran in 8.8 minutes against 14.8 at 10 ps, with DET against VTH within 0.8 mV of the 10 ps run at every code and the knee margin at 0.128 against 0.123 code, and the start-up time moved from 26.52 to 26.66 ns. A start-up run at code 0, whose swing is small, ran in half the time, while runs at a large swing gained less, because the error control then takes steps under 20 ps. Frequency is read at a 10 ps step (the band search, the tuning points and the impulse runs at 5 ps), because the trapezoidal rule lowers the frequency by about (omega h)^2/12, 0.16% at 10 ps and 0.64% at 20 ps (2.218 against 2.208 GHz in one start-up run at tt). Stress keeps 10 ps in its search, because its oxide maxima are read from the samples. The earlier run on commit 4fcdfe4, with every run at 10 ps and a 2 us ramp in the chain, took 60.5 minutes of wall time (spec group 2437 s, faults 1045 s) on the same machine kind, so the shorter runs did not shorten CI, whose wall time follows the CPU time of the benches that run at once. The KLU solver (`option klu`) gave 6% on one start-up run and was not taken.
 
 ## Files
 

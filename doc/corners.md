@@ -6,7 +6,7 @@ The corners of the limits are tt (27 C, 1.80 V), ss (-40 C, 1.62 V, passives hig
 
 The margin is the distance in codes from the fractional crossing of DET against VTH in the calibration staircase to the nearer edge of the window that keeps the searched code within one code of the knee, so 0.5 is the target and 1.5 the most. The slope is DET minus VTH from the knee code to the next.
 
-The first six rows are the earlier design's, searched at VCTRL 0.9 V above the band. The six rows at 2.440 GHz are the present threshold's, the last three of them with every leaf drawn and extracted, and the last four rows the crossings of an older staircase study (the present design's crossings are under Crossings).
+The first six rows are the earlier design's, searched at VCTRL 0.9 V above the band. The nine rows at 2.440 GHz are the present threshold's, the last six of them with every leaf drawn and extracted, and the last four rows the crossings of an older staircase study (the present design's crossings are under Crossings).
 
 | corner | knee | crossing | searched | margin | slope | run |
 |---|---|---|---|---|---|---|
@@ -22,6 +22,9 @@ The first six rows are the earlier design's, searched at VCTRL 0.9 V above the b
 | tt, 2.440 GHz (0.543 V) | 12 | 13.88 | 13 | 0.12 | 28.8 mV | clean-clone `.ci/run` on commit 4fcdfe4, every leaf extracted, wires from the floorplan |
 | ss, 2.440 GHz (0.394 V) | 14 | 13.36 | 13 | 0.36 | 21.0 mV | same run |
 | ff, 2.440 GHz (0.707 V) | 16 | 15.54 | 15 | 0.54 | 28.2 mV | same run |
+| tt, 2.440 GHz (0.543 V) | 12 | 13.87 | 13 | 0.13 | 28.7 mV | clean-clone `.ci/run` on commit 4958547, as above with the staircase and searches at a 20 ps step |
+| ss, 2.440 GHz (0.394 V) | 14 | 13.35 | 13 | 0.35 | 20.8 mV | same run |
+| ff, 2.440 GHz (0.707 V) | 16 | 15.52 | 15 | 0.52 | 28.1 mV | same run |
 | ss, 1.98 V, passives high | 11 | 11.49 | | 1.49 | 30.7 mV | staircase study, attempt 6, schematic |
 | ff, 1.62 V, passives low | 18 | 15.63 | | -1.37 | 15.2 mV | same study |
 | ss, 1.62 V, passives low | 10 | 10.61 | | 1.39 | 29.3 mV | same study |

@@ -15,32 +15,32 @@ The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of 
 
 ## Performance
 
-The transistor figures are from the whole sign-off run of `.ci/run` on a clean clone of commit 4fcdfe4, with every leaf simulated from its extracted layout (parallel fingers merged, the varactor finger by finger) and the wires between the leaves as the floorplan's estimated loads. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz. The phase noise is the model's estimate from the same run, and says so. The specification's limits are in the last column but one.
+The transistor figures are from the whole sign-off run of `.ci/run` on a clean clone of commit 4958547, with every leaf simulated from its extracted layout (parallel fingers merged, the varactor finger by finger) and the wires between the leaves as the floorplan's estimated loads. Every bench that searches held VCTRL where code 16 runs at 2.440 GHz. The phase noise is the model's estimate from the same run, and says so. The specification's limits are in the last column but one.
 
 | quantity | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | limit | source |
 |---|---|---|---|---|---|
 | VCTRL at 2.440 GHz, code 16 | 0.543 V | 0.394 V | 0.707 V | | transistors, every searching bench |
 | searched code | 13 | 13 | 15 | | transistors, system and calibration |
 | knee code of a code staircase | 12 | 14 | 16 | searched within 1 | transistors, calibration |
-| knee margin, DET against VTH | 0.12 code | 0.36 code | 0.54 code | | transistors, calibration |
-| DET against VTH at the knee | 28.8 mV a code | 21.0 mV a code | 28.2 mV a code | | transistors, calibration |
+| knee margin, DET against VTH | 0.13 code | 0.35 code | 0.52 code | | transistors, calibration |
+| DET against VTH at the knee | 28.7 mV a code | 20.8 mV a code | 28.1 mV a code | | transistors, calibration |
 | model's knee code, searched code | 14, 13 | 12, 12 | 16, 14 | | model |
 | enable to code set and held | 857 ns | 857 ns | 857 ns | 1000 ns | transistors, system |
-| differential peak after the search | 1.129 V | 1.149 V | 1.136 V | 0.6 V or more | transistors, system |
-| supply current after the search | 3.28 mA | 2.99 mA | 3.94 mA | 8 mA at tt | transistors, system |
+| differential peak after the search | 1.131 V | 1.145 V | 1.136 V | 0.6 V or more | transistors, system |
+| supply current after the search | 3.29 mA | 2.97 mA | 3.94 mA | 8 mA at tt | transistors, system |
 | frequency at VCTRL 0.2, 0.4, 0.7 and 1.6 V, searched code | 2.262, 2.358, 2.512, 2.618 GHz | 2.348, 2.450, 2.548, 2.568 GHz | 2.238, 2.286, 2.432, 2.659 GHz | 2.38 or less at 0.2 V, 2.50 or more at 1.6 V | transistors, tuning |
 | mean K_VCO over VCTRL 0.2 to 1.6 V | 254 MHz/V | 157 MHz/V | 300 MHz/V | | transistors, tuning |
-| start-up at code 0, EN to 90%, VCTRL 0.2 and 1.6 V | 26.5, 21.8 ns | 34.9, 30.5 ns | 23.0, 18.0 ns | 200 ns | transistors, startup |
-| settled differential peak at code 0, VCTRL 0.2 and 1.6 V | 0.182, 0.455 V | 0.260, 0.404 V | 0.135, 0.433 V | | transistors, startup |
+| start-up at code 0, EN to 90%, VCTRL 0.2 and 1.6 V | 26.7, 21.9 ns | 35.1, 30.7 ns | 23.1, 18.1 ns | 200 ns | transistors, startup |
+| settled differential peak at code 0, VCTRL 0.2 and 1.6 V | 0.182, 0.456 V | 0.259, 0.405 V | 0.135, 0.433 V | | transistors, startup |
 | phase noise at 1 MHz after the search | -126.0 dBc/Hz | -121.4 dBc/Hz | -118.6 dBc/Hz | -112 (-118 stretch) | model, estimate |
 | model's amplitude against the transistors' | 1.2% | 0.9% | 2.9% | 5% | model and transistors |
 | comparator offset, sigma of 30 samples | 3.61 mV | | | 4 mV | transistors, comparator |
-| detection-chain decision point, sigma of 30 samples | 0.206 code | | | 0.3 code | transistors, chain |
+| detection-chain decision point, sigma of 30 samples | 0.198 code | | | 0.3 code | transistors, chain |
 | largest oxide voltage, code 31 and a search | 1.848 V | 1.809 V | 1.980 V (1.97971) | 1.98 V | transistors, stress |
 
 The model's knee is the calibration bench's rule applied to the model's own amplitudes, and it lies two codes above the transistors' at tt and two under at ss. The model's amplitude is compared at the model's own searched code. At code 0 with VCTRL 0.2 V the core settles at only 0.135 V at ff, because the pairs' negative conductance there is 1.1 times the coil's loss against the planned 2 (pending). The knee margin is under the plan's 0.5 code at tt and ss (pending, design notes). The comparator's offset and the chain's sigma are simulated with the comparator, detector, threshold, bias and rail extracted and the benches' own kit buffers from the kit's SPICE netlists.
 
-The corners of the limits are not the whole range. At the crossings (corner record, Crossings, on commit 0893f07) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and the comparator's output buffer sees 2.085 V at ss with 1.98 V and passives high. All three are pending.
+The corners of the limits are not the whole range. At the crossings (corner record, Crossings, `make crossings` on commit 336de34 with every leaf drawn) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and a comparator device sees 2.064 V at ss with 1.98 V and passives high. All three are pending.
 
 ## Disabled
 
