@@ -292,6 +292,10 @@ The decision bench now runs at each corner's knee common mode (DET at the knee o
 
 The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma (30 samples, extracted), over the 4 mV limit. Schematic sweeps gave 4.54, 3.71 and 3.10 mV at 4, 8 and 12 um a half, with the decision time almost unchanged. The pair is now 12 um a half, drawn as four 6 um fingers reading inp, inn, inn, inp, and the turned half reads inn, inp, inp, inn, so both sides share one centroid, where the earlier row read ABAB with the sides' centroids 0.79 um apart. `signoff run signoff/strongarm.toml` on commit a57f34e gave decisions of 13.0, 20.2 and 9.5 ns and no wrong decision, and `signoff sim signoff/vco.toml comparator --corner tt_027C_1v80 --samples 30` gave 3.56 mV sigma extracted (3.19 mV on the schematic). The cell grew to 80.8 x 31.1 um.
 
+## Oxide at the cold crossing with a high supply
+
+`make crossings` on commit 0893f07 found 2.085 V across the interface's comparator output buffer at ss with -40 C, 1.98 V and passives high, and on commit 336de34, with every leaf drawn, 2.064 V from gate to bulk of the comparator's `xm4` during the search, against 1.98 V. The comparator's reset lifts its latch nodes above its own supply, the clamped rail, and at -40 C with 1.98 V the rail's three lvt diodes hardly conduct, so the rail sits within about 10 mV of VDD and the lift adds on top. The fix belongs at the cause, precharge and equalizer devices sized against the clock's coupling so the latch nodes no longer rise above the rail, and then a rail that clamps at every corner or none at all. No attempt has been made yet, and the case is listed as pending.
+
 ## Knee at the low channel at ff
 
 `make channels` on commit cfc5dcd searched 15 against a knee of 18 at 2.402 GHz at ff (the same on commit 1464438 with the 31.8 um bar), while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15 to 16 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The case is listed as pending.
@@ -336,14 +340,14 @@ The interface's own row was first bounded at 10 ns from CMP_CLK's pin to CLK_INT
 
 `make crossings` on commit 0893f07 found that at ss with -40 C, 1.62 V and passives low the VCO cannot reach the band. Code 16 ran at 2.542 GHz with VCTRL at 0.35 V and at 2.680 GHz at 0.75 V, so 2.440 GHz would need about 0.06 V, and the tuning, calibration and stress benches stopped there with no figure. Slow, cold devices raise the varactors' threshold, so less of each varactor's channel forms at a given VCTRL, and low passives take 12% off the MIMs. At ff with 85 C, 1.98 V and passives high the same bench gave 2.145 GHz at VCTRL 0.2 V and 2.513 GHz at 1.6 V, so the frequency at 0.2 V moves by about 16% between the two crossings, as much as one corner's whole tuning range. A larger tank moves both ends down and loses the 2.50 GHz end at ff with passives high (0.5% of margin), so a fixed shift cannot cover both. A wider range needs more of the tank in the varactors and less in the fixed MIMs, or a switched band bank, and either moves K_VCO, the knee and the threshold's setting. The same misses stood on the drawn leaves (`make crossings` on commit 336de34).
 
-Attempt 1 took 43% more varactor (33 fingers of 25 um a device instead of 23) and MIMs of 12 um instead of 14.4 um, drawn and extracted, on commit 7dba598. The tuning bench then met both rows at the two extreme crossings: 2.368 to 2.721 GHz at ss with 1.62 V and passives low (band at VCTRL 0.281 V) and 2.047 to 2.554 GHz at ff with 1.98 V and passives high, K_VCO 252 and 362 MHz/V (`signoff sim crossings/vco.toml tuning`). It broke two rows of the limits' corners. At tt code 0 no longer started at VCTRL 0.2 V, because the larger varactor takes the bottom of the range down to about 2.1 GHz, where the coil's parallel loss is about 11% larger and code 0 had settled at only 0.18 V before. The calibration bench searched 13, 13 and 15 against knees of 12, 15 and 13 at tt, ss and ff, two codes off at ss and ff, because the channel's VCTRL moved (0.617, 0.414 and 0.828 V) and with it the knee. The attempt was not kept.
+Attempt 1 took 43% more varactor (33 fingers of 25 um a device instead of 23) and MIMs of 12 um instead of 14.4 um, drawn and extracted in a working copy of commit 7dba598 that was not committed. The tuning bench then met both rows at the two extreme crossings: 2.368 to 2.721 GHz at ss with 1.62 V and passives low (band at VCTRL 0.281 V) and 2.047 to 2.554 GHz at ff with 1.98 V and passives high, K_VCO 252 and 362 MHz/V (`signoff sim crossings/vco.toml tuning`). It broke two rows of the limits' corners. At tt code 0 no longer started at VCTRL 0.2 V, because the larger varactor takes the bottom of the range down to about 2.1 GHz, where the coil's parallel loss is about 11% larger and code 0 had settled at only 0.18 V before. The calibration bench searched 13, 13 and 15 against knees of 12, 15 and 13 at tt, ss and ff, two codes off at ss and ff, because the channel's VCTRL moved (0.617, 0.414 and 0.828 V) and with it the knee. The attempt was not kept.
 
-Attempt 2 took a smaller step, 22% more varactor (28 fingers a device) with 13.2 um MIMs, drawn and extracted on commit c9d462a. Code 0 then started at tt in 27.5 ns at VCTRL 0.2 V (settled peak 0.12 V), and at ff with 1.98 V and passives high the range was 2.098 to 2.539 GHz, but at ss with 1.62 V and passives low the band still needed VCTRL 0.158 V, under the control range. The attempt was not kept. The tuning range and code 0's start at the bottom of the range pull against each other through the coil's loss, and a firmer code 0 moves the knee (Start-up at ff with passives high), so a switched band bank, which the specification allows later, is the likely fix. Two attempts are recorded, and the case stays pending.
+Attempt 2 took a smaller step, 22% more varactor (28 fingers a device) with 13.2 um MIMs, drawn and extracted in a working copy of commit c9d462a that was not committed. Code 0 then started at tt in 27.5 ns at VCTRL 0.2 V (settled peak 0.12 V), and at ff with 1.98 V and passives high the range was 2.098 to 2.539 GHz, but at ss with 1.62 V and passives low the band still needed VCTRL 0.158 V, under the control range. The attempt was not kept. The tuning range and code 0's start at the bottom of the range pull against each other through the coil's loss, and a firmer code 0 moves the knee (Start-up at ff with passives high), so a switched band bank, which the specification allows later, is the likely fix. Two attempts are recorded, and the case stays pending.
 
 ## Start-up at ff with passives high
 
 In the same run the core did not start at code 0 at ff with 85 C, 1.98 V and passives high with VCTRL at 0.2 V. Its envelope rose to about 0.77 V while the tank's common mode settled after enable and then decayed to 0.009 mV. At the bottom of the tuning range the coil's parallel loss is largest, and at ff the pairs' negative conductance at code 0 is only 1.11 times that loss at the corner of the limits (xcp's own row, pending), so the high MIMs, which lower the frequency to where the coil's loss is larger, tip it under. The same miss stood on the drawn leaves (`make crossings` on commit 336de34), where the envelope decays to 0.022 mV with a time constant of about 47 ns. Against a differential tank of about 2.75 pF at 2.15 GHz that is a shortfall of about 0.12 mS of negative conductance, some 3% of the loss.
 
-Attempt 1 raised the floor from 1.0 to 1.2 mA (five fingers of 12 um instead of 10 um, drawn and extracted) on commit 7dba598. Code 0 then started at this crossing in 31.4 ns at VCTRL 0.2 V and 25.4 ns at 1.6 V (`signoff sim crossings/vco.toml startup`). The calibration bench at the limits' corners then gave knees of 13, 15 and 18 against searched codes of 12, 12 and 14 at tt, ss and ff, missing the row by 3 and 4 codes at ss and ff (`signoff sim signoff/vco.toml calibration`). The knee is read against code 0's onset slope, and a firmer code 0 flattens that slope, so the knee moves up while DET against VTH does not follow. The attempt was not kept.
+Attempt 1 raised the floor from 1.0 to 1.2 mA (five fingers of 12 um instead of 10 um, drawn and extracted) in a working copy of commit 7dba598 that was not committed. Code 0 then started at this crossing in 31.4 ns at VCTRL 0.2 V and 25.4 ns at 1.6 V (`signoff sim crossings/vco.toml startup`). The calibration bench at the limits' corners then gave knees of 13, 15 and 18 against searched codes of 12, 12 and 14 at tt, ss and ff, missing the row by 3 and 4 codes at ss and ff (`signoff sim signoff/vco.toml calibration`). The knee is read against code 0's onset slope, and a firmer code 0 flattens that slope, so the knee moves up while DET against VTH does not follow. The attempt was not kept.
 
-Attempt 2 took a smaller step, a 1.1 mA floor (five fingers of 11 um), drawn and extracted on commit c9d462a. Code 0 still started at the crossing, in 31.2 ns at VCTRL 0.2 V with a settled peak of 0.10 V. The calibration bench gave knees of 12, 14 and 17 against searched codes of 13, 12 and 14 at tt, ss and ff, missing by 2 and 3 codes at ss and ff, with margins of 0.75, -0.27 and -1.07 code. So even a tenth more floor moves the ff knee up a code and the search down one, and the floor stays at 1 mA until the threshold is set over the whole range. A wider nmos pair was considered as a third attempt, but on the schematic code 0 already starts at this crossing (28.7 ns, settled peak 0.086 V, `signoff sim crossings/vco.toml startup --schematic` on commit c9d462a), so the miss comes from the extracted leaves' capacitance and loss, and only a drawn pair can judge it. The drawn pair's fingers are fixed at 5 um by its interleaved layout, so that attempt was not made. Two attempts are recorded, and the case stays pending.
+Attempt 2 took a smaller step, a 1.1 mA floor (five fingers of 11 um), drawn and extracted in a working copy of commit c9d462a that was not committed. Code 0 still started at the crossing, in 31.2 ns at VCTRL 0.2 V with a settled peak of 0.10 V. The calibration bench gave knees of 12, 14 and 17 against searched codes of 13, 12 and 14 at tt, ss and ff, missing by 2 and 3 codes at ss and ff, with margins of 0.75, -0.27 and -1.07 code. So even a tenth more floor moves the ff knee up a code and the search down one, and the floor stays at 1 mA until the threshold is set over the whole range. A wider nmos pair was considered as a third attempt, but on the schematic code 0 already starts at this crossing (28.7 ns, settled peak 0.086 V, `signoff sim crossings/vco.toml startup --schematic` on commit c9d462a), so the miss comes from the extracted leaves' capacitance and loss, and only a drawn pair can judge it. The drawn pair's fingers are fixed at 5 um by its interleaved layout, so that attempt was not made. Two attempts are recorded, and the case stays pending.
