@@ -79,9 +79,9 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one domain, logic included. The comparator and the EN, FAST and clock buffers run from an inner rail clamped near 1.69 V |
 | OUTP, OUTN | analog | tank nodes | the divider's input cell is the load |
-| VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL where its loop keeps the VCO in the band, with the loop open, from the start of a search until DONE |
+| VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL where its loop keeps the VCO in the band, from the start of a search until DONE. During a search VCTRL must be driven through 1 kohm or less from a stiff source, such as the synthesizer's VCTRL reference. Held on the loop filter alone, VCTRL drifts as the amplitude rises, and the search then missed the knee by more than one code at tt |
 | IREF | analog in | 10 uA sunk | the IP is off without it |
-| EN | digital in | | closes the tail switch and starts a search (CAL_EN high) or holds code 0 (CAL_EN low) on every rise |
+| EN | digital in | | closes the tail switch and starts a search (CAL_EN high) or holds code 0 (CAL_EN low) on every rise. EN must rise only after VDD and IREF have been applied for at least five time constants of the tail gate's filter (1.6 Mohm against about 5.5 pF, about 45 us). An EN soon after power-up leaves the core unstarted |
 | CAL_EN | digital in | | its level at EN's rise chooses a search or code 0; a rise while EN is high starts a new search, and a fall leaves the code held |
 | CLK | digital in | 50 MHz | search clock |
 | RST_N | digital in | | asynchronous reset of the logic |
@@ -89,18 +89,18 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 
 The searched code depends on VCTRL during the search, because the knee moves with the varactors' state and the tank's parallel resistance follows the square of frequency, so the search must run at the loop's level. At tt the VCO is at 2.440 GHz with code 16 at VCTRL 0.552 V, at ss at 0.403 V and at ff at 0.715 V (calibration bench, `signoff sim signoff/vco.toml calibration` at each corner on commit f573071). The recommended sequence is:
 
-1. EN rises with CAL_EN low (code 0) or high (a first search at the loop's power-up level of VCTRL).
-2. The loop locks, and is then opened with VCTRL held.
+1. EN rises, at least 45 us after VDD and IREF are applied (EN above), with CAL_EN low (code 0) or high (a first search at the loop's power-up level of VCTRL).
+2. The loop locks, and is then opened with VCTRL driven at its level through 1 kohm or less from a stiff source (VCTRL above).
 3. CAL_EN rises, and the search sets the code within 1 us.
 4. The loop closes.
 
 ## Operation
 
-Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. With IREF applied and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.20 to 0.23 mA from the tail node (disabled bench), more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
+Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. While EN is low the logic holds FAST low, so after power-up the tail gate charges only through the filter's 1.6 Mohm, against about 5.5 pF of gate. EN must rise only after VDD and IREF have been applied for at least five time constants of that filter, about 45 us. An EN soon after power-up leaves the core unstarted. With IREF applied for that time and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.20 to 0.23 mA from the tail node (disabled bench), more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
 
 EN closes the switch. The logic raises FAST on the first clock edge after EN, whatever CAL_EN is, so the filter resistor is bypassed while the code moves, synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe. At ss the comparator decides 20 ns after the strobe's edge at the logic's pin, inside the 40 ns strobe. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low at EN's rise, code 0 is held and FAST falls 8 cycles after EN. A rise of CAL_EN while EN is high, after either, is synchronized in two flip-flops, taken as an edge and restarts the search from the most significant bit with FAST raised, and DONE falls until the new code is set. EN low at any time opens the tail switch and clears the logic, and the next rise starts again.
 
-VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2, its source on the tail node, 120 uA from IREF), shifted down by a follower that copies the detector's. The multiplier is a ratio of two poly bars, so it holds over the corners. As the code rises past the knee the tail node keeps falling while the crest stays pinned under VDD, so DET minus VTH rises 20 to 27 mV a code at the knee. The multiplier was set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, so that the search, which rounds down, lands within one code of the knee at each.
+VTH is the tail node plus 1.20 times the gate-source voltage of a replica of the pair's NMOS (lvt 8/2, its source on the tail node, 120 uA from IREF), shifted down by a follower that copies the detector's. The multiplier is a ratio of two poly bars, so it holds over the corners. As the code rises past the knee the tail node keeps falling while the crest stays pinned under VDD, so DET minus VTH rises 20 to 27 mV a code at the knee. The multiplier was set from staircases at the 2.440 GHz level of VCTRL at tt, ss and ff, so that the search, which rounds down, lands within one code of the knee at each. The knee code is the first code whose central slope of amplitude against the tail current is at most half the least-squares slope over codes 0 to 4.
 
 ## Datasheet
 

@@ -1,6 +1,6 @@
 # 2.4 GHz calibrated LC VCO: datasheet
 
-The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on SKY130. At enable a 5-bit search sets the tail current at the knee between the current-limited and voltage-limited regimes, where phase noise per unit of current is best, with VCTRL where the synthesizer's loop holds the VCO in the band. The 2 nH coil (Q of 10) lies outside the drawn core. The synthesizer must hold VCTRL at its loop's level, with the loop open, from the start of a search (EN, or a rise of CAL_EN while EN is high) until DONE.
+The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of a low-power Bluetooth transceiver, on SKY130. At enable a 5-bit search sets the tail current at the knee between the current-limited and voltage-limited regimes, where phase noise per unit of current is best, with VCTRL where the synthesizer's loop holds the VCO in the band. The 2 nH coil (Q of 10) lies outside the drawn core. The synthesizer must hold VCTRL at its loop's level from the start of a search (EN, or a rise of CAL_EN while EN is high) until DONE, driven as the operating conditions state.
 
 ## Operating conditions
 
@@ -12,6 +12,12 @@ The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of 
 | VCTRL, tuning | 0.2 | | 1.6 | V |
 | VCTRL during the search, at 2.440 GHz (code 16) | 0.39 (ss) | 0.54 (tt) | 0.71 (ff) | V |
 | search clock CLK | | 50 | | MHz |
+| source resistance on VCTRL during the search | | | 1 | kohm |
+| time from VDD and IREF to the rise of EN | 45 | | | us |
+
+During a search VCTRL must be driven through 1 kohm or less from a stiff source, such as the synthesizer's VCTRL reference. Held on the loop filter alone, VCTRL drifts as the amplitude rises, and the search then missed the knee by more than one code at tt.
+
+EN must rise only after VDD and IREF have been applied for at least five time constants of the tail gate's filter (1.6 Mohm against about 5.5 pF, about 45 us), because while EN is low the logic holds FAST low and the tail gate charges only through the filter. An EN soon after power-up leaves the core unstarted.
 
 ## Performance
 
@@ -40,7 +46,7 @@ The transistor figures are from the whole sign-off run of `.ci/run` on a clean c
 
 The model's knee is the calibration bench's rule applied to the model's own amplitudes, and it lies two codes above the transistors' at tt and two under at ss. The model's amplitude is compared at the model's own searched code. At code 0 with VCTRL 0.2 V the core settles at only 0.135 V at ff, because the pairs' negative conductance there is 1.1 times the coil's loss against the planned 2 (pending). The knee margin is under the plan's 0.5 code at tt and ss (pending, design notes). The comparator's offset and the chain's sigma are simulated with the comparator, detector, threshold, bias and rail extracted and the benches' own kit buffers from the kit's SPICE netlists.
 
-The corners of the limits are not the whole range. At the crossings (corner record, Crossings, `make crossings` on commit 336de34 with every leaf drawn) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and a comparator device sees 2.064 V at ss with 1.98 V and passives high. All three are pending.
+The corners of the limits are not the whole range. At the crossings (corner record, Crossings, `make crossings` on commit 336de34 with every leaf drawn) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and a comparator device sees 2.064 V at ss with 1.98 V and passives high. The comparator's latch nodes exceed the oxide limit at -40 C with 1.98 V, at ss with passives high and at tt as well. All three are pending.
 
 ## Disabled
 
@@ -92,7 +98,7 @@ The transistors' curve comes from the whole VCO at the searched code, each VCTRL
 
 ## Calibration
 
-The search keeps the tail current at the knee of amplitude against current, with VCTRL held at the channel. The plot shows the calibration bench's staircases of the same run, with each corner's knee and searched code. The knee and searched codes at 2.402 and 2.480 GHz are in the corner record (Channels).
+The search keeps the tail current at the knee of amplitude against current, with VCTRL held at the channel. The knee code is the first code whose central slope of amplitude against the tail current is at most half the least-squares slope over codes 0 to 4. The plot shows the calibration bench's staircases of the same run, with each corner's knee and searched code. The knee and searched codes at 2.402 and 2.480 GHz are in the corner record (Channels). At ff the search misses the knee by more than one code in the lower part of the band, not only at 2.402 GHz (pending).
 
 ![Amplitude and DET minus VTH against code at the three corners](staircase.png)
 

@@ -294,11 +294,11 @@ The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma
 
 ## Oxide at the cold crossing with a high supply
 
-`make crossings` on commit 0893f07 found 2.085 V across the interface's comparator output buffer at ss with -40 C, 1.98 V and passives high, and on commit 336de34, with every leaf drawn, 2.064 V from gate to bulk of the comparator's `xm4` during the search, against 1.98 V. The comparator's reset lifts its latch nodes above its own supply, the clamped rail, and at -40 C with 1.98 V the rail's three lvt diodes hardly conduct, so the rail sits within about 10 mV of VDD and the lift adds on top. The fix belongs at the cause, precharge and equalizer devices sized against the clock's coupling so the latch nodes no longer rise above the rail, and then a rail that clamps at every corner or none at all. No attempt has been made yet, and the case is listed as pending.
+`make crossings` on commit 0893f07 found 2.085 V across the interface's comparator output buffer at ss with -40 C, 1.98 V and passives high, and on commit 336de34, with every leaf drawn, 2.064 V from gate to bulk of the comparator's `xm4` during the search, against 1.98 V. The comparator's reset lifts its latch nodes above its own supply, the clamped rail, and at -40 C with 1.98 V the rail's three lvt diodes hardly conduct, so the rail sits within about 10 mV of VDD and the lift adds on top. The cause is the temperature and the supply, not the passives, and the latch nodes exceed the limit at -40 C with 1.98 V at tt as well. The fix belongs at the cause, precharge and equalizer devices sized against the clock's coupling so the latch nodes no longer rise above the rail, and then a rail that clamps at every corner or none at all. No attempt has been made yet, and the case is listed as pending.
 
 ## Knee at the low channel at ff
 
-`make channels` on commit cfc5dcd searched 15 against a knee of 18 at 2.402 GHz at ff (the same on commit 1464438 with the 31.8 um bar), while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15 to 16 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The case is listed as pending.
+`make channels` on commit cfc5dcd searched 15 against a knee of 18 at 2.402 GHz at ff (the same on commit 1464438 with the 31.8 um bar), while the other five edge cases were within one code (corner record, Channels). At ff the knee moves from 15 at 2.480 GHz through 16 at 2.440 GHz to 18 at 2.402 GHz, where VCTRL is 0.644 V and the varactors sit nearer their steep region, and DET against VTH crosses near 15 to 16 at all three. The threshold tracks the tail node and a replica's gate-source voltage, neither of which knows the tank's frequency, and the typical knee already sits two codes apart from the slow and fast ones at one frequency, so no change was tried. The miss is not confined to 2.402 GHz: at ff the search misses the knee by more than one code in the lower part of the band. The case is listed as pending.
 
 ## Model off the channel at ss
 
