@@ -77,7 +77,9 @@ crossings: cosim layout
 	mkdir -p $(BUILD)
 	signoff sim crossings/vco.toml startup tuning calibration stress comparator chain disabled \
 		--corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
-		status=$$?; cat $(BUILD)/crossings.log; exit $$status
+		status=$$?; cat $(BUILD)/crossings.log; \
+		signoff sim crossings/tail.toml tail_power_up --corner $(CROSSINGS) --at temp=-40,27,85 -j 2 \
+		--out $(BUILD)/crossings_tail || status=1; exit $$status
 
 # the two edge channels, outside ci: calibration and the model with VCTRL held at 2.402 and at 2.480 GHz,
 # three runs at a time so that none passes its time limit

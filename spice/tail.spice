@@ -4,7 +4,9 @@
 * reference diode, one twentieth of the tail
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* filter, 1.6 Mohm against about 5.5 pF of gate (tail device and two mos capacitors), corner near 18 kHz
+* filter, 1.5 to 2.2 Mohm over the resistor corners (1.8 at tt) against about 7 pF of gate at the floor
+* (tail device and two mos capacitors), a corner of 11 to 15 kHz; with EN and FAST low after power-up the
+* gate comes within 1 mV of its level in under 90 us (tail_power_up bench)
 * at 100 kohm the resistor's and the bias's noise at 1 MHz set the phase noise to -104 dBc/Hz, and
 * longer mos capacitors settled too slowly through the bypass at ss, see the design notes
 * drawn as 64 series bars of 27.5 um
