@@ -115,7 +115,7 @@ The plan was reviewed before design work by hand calculation only, and a second 
    * - R8
      - Phase noise: the tail node's impulse sensitivity is almost all mean (1.33e11 rad/C mean, 1.36e11 rms), so noise of the tail current at 1 MHz goes straight into frequency, and the 100 kohm filter against 5.5 pF (corner near 290 kHz) passed the resistor's and the bias's noise. The model estimated -104.4 dBc/Hz at tt against -112.
      - serious
-     - The filter is 1.6 Mohm in 64 bars against the two MOS capacitors of 20/4, about 5.5 pF with the tail device, a corner near 18 kHz. The bypass still shorts it while the code moves, so the search is unchanged. A first form with four capacitors of 20/9 settled too slowly through the bypass at ss and missed calibration there (design notes). The tail is redrawn with the new filter.
+     - The filter is 64 bars, 1.8 Mohm at tt, against the two MOS capacitors of 20/4, about 6.9 pF with the tail device, a corner near 13 kHz (tail power-up bench, extracted, commit c690585). The bypass still shorts it while the code moves, so the search is unchanged. A first form with four capacitors of 20/9 settled too slowly through the bypass at ss and missed calibration there (design notes). The tail is redrawn with the new filter.
      - Model bench, every corner (phase_noise row), and the planted fault ``tail_filter_tap`` (the gate taken from the second bar), which must fail that row. In the CI run on commit d4ef24e the estimate was -115.1 dBc/Hz at tt and ss and -124.1 dBc/Hz at ff on the extracted core, and the fault was caught.
    * - T1
      - Oxide at ff, 1.993 V on a dummy finger of the drawn NMOS pair. With EN low the drain switch is open and the threshold returns its replica current into the tail node, which charges to the supply, and EN's overlap charge on the switch lifts it 13 mV above.

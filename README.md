@@ -14,7 +14,7 @@ A complementary cross-coupled LC VCO for the frequency synthesizer of a low-powe
         |          xcp: NMOS pair (lvt)                      |
         |                     | TAIL (MIM)                   |
         |   tail: EN switch in the drain, 1:20 mirror,       |
-        |         1.6 Mohm filter, FAST bypass               |
+        |         1.8 Mohm filter, FAST bypass               |
         |                     | REF                          |
         |   tail_dac: 50 uA floor + 5 binary units <-- bias <-- IREF 10 uA
         |
@@ -64,7 +64,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | `make layout` | draws every leaf into `build/gds/` with Magic's device generators and gdstk, and writes their extractions with merged fingers |
 | `make flow` | takes the search logic through the stock OpenROAD flow into `build/flow/` |
 | `make channels` | runs the calibration and model benches at the three corners with VCTRL held where code 16 tunes 2.402 and 2.480 GHz, outside CI, into `build/channels/` |
-| `make crossings` | runs each block's shortest bench at the four crossings, outside CI |
+| `make crossings` | runs each block's shortest bench at the four crossings, and the tail's power-up bench there at -40, 27 and 85 C, outside CI |
 | `make cosim-repro` | runs the cosimulated logic alone several times at once and counts the runs in which FAST reached its bridge, outside CI |
 | `make check` | builds the cosimulated logic, the gm/ID tables and the layout, runs the tests, then `signoff run` on every configuration in `signoff/` |
 | `$PYTHON_EXE tools/layout_png.py` | redraws `doc/core_layout.png` from the built GDS with KLayout |
@@ -81,7 +81,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | OUTP, OUTN | analog | tank nodes | the divider's input cell is the load |
 | VCTRL | analog in | 0.2 to 1.6 V | varactor source and drain. The synthesizer must hold VCTRL where its loop keeps the VCO in the band, from the start of a search until DONE. During a search VCTRL must be driven through 1 kohm or less from a stiff source, such as the synthesizer's VCTRL reference. Held on the loop filter alone, VCTRL drifts as the amplitude rises, and the search then missed the knee by more than one code at tt |
 | IREF | analog in | 10 uA sunk | the IP is off without it |
-| EN | digital in | | closes the tail switch and starts a search (CAL_EN high) or holds code 0 (CAL_EN low) on every rise. EN must rise only after VDD and IREF have been applied for at least five time constants of the tail gate's filter (1.6 Mohm against about 5.5 pF, about 45 us). An EN soon after power-up leaves the core unstarted |
+| EN | digital in | | closes the tail switch and starts a search (CAL_EN high) or holds code 0 (CAL_EN low) on every rise. EN must rise only after VDD and IREF have been applied for at least 100 us, so that the filtered tail gate has settled (Operation). An EN soon after power-up leaves the core unstarted |
 | CAL_EN | digital in | | its level at EN's rise chooses a search or code 0; a rise while EN is high starts a new search, and a fall leaves the code held |
 | CLK | digital in | 50 MHz | search clock |
 | RST_N | digital in | | asynchronous reset of the logic |
@@ -89,14 +89,14 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 
 The searched code depends on VCTRL during the search, because the knee moves with the varactors' state and the tank's parallel resistance follows the square of frequency, so the search must run at the loop's level. At tt the VCO is at 2.440 GHz with code 16 at VCTRL 0.552 V, at ss at 0.403 V and at ff at 0.715 V (calibration bench, `signoff sim signoff/vco.toml calibration` at each corner on commit f573071). The recommended sequence is:
 
-1. EN rises, at least 45 us after VDD and IREF are applied (EN above), with CAL_EN low (code 0) or high (a first search at the loop's power-up level of VCTRL).
+1. EN rises, at least 100 us after VDD and IREF are applied (EN above), with CAL_EN low (code 0) or high (a first search at the loop's power-up level of VCTRL).
 2. The loop locks, and is then opened with VCTRL driven at its level through 1 kohm or less from a stiff source (VCTRL above).
 3. CAL_EN rises, and the search sets the code within 1 us.
 4. The loop closes.
 
 ## Operation
 
-Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. While EN is low the logic holds FAST low, so after power-up the tail gate charges only through the filter's 1.6 Mohm, against about 5.5 pF of gate. EN must rise only after VDD and IREF have been applied for at least five time constants of that filter, about 45 us. An EN soon after power-up leaves the core unstarted. With IREF applied for that time and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.20 to 0.23 mA from the tail node (disabled bench), more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
+Every digital input passes two RC poles of about 3 ns with a shunt, so its edges start with no slope and its high level stays 3% under the pin. While EN is low the logic holds FAST low, so after power-up the tail gate charges only through its filter, 1.5 to 2.2 Mohm over the resistor corners against about 7 pF of gate. From an empty gate, with the floor's 50 uA switched on, the gate comes within 1 mV of its level in 63 to 81 us at the three corners of the limits and 59 to 87 us at the four crossings, each at -40, 27 and 85 C (tail power-up bench, `signoff run signoff/tail.toml` on commit c690585, extracted tail, and `signoff sim crossings/tail.toml tail_power_up --at temp=-40,27,85` on the same commit). EN must rise only after VDD and IREF have been applied for at least 100 us. An EN soon after power-up leaves the core unstarted; the start-up bench starts from the settled operating point, and no whole-VCO run from power-up has been made. With IREF applied for that time and EN low, the bias, the DAC and the filtered tail gate are settled, the tail's drain switch is open, and the tank is pulled a little under VDD. The detector's and the threshold's hold nodes are cleared, and a 4/2 hold on CLEAR sinks 0.20 to 0.23 mA from the tail node (disabled bench), more than the threshold's replica returns into it, so the node stays well under the rail (0.39 to 1.11 V) and the core cannot oscillate.
 
 EN closes the switch. The logic raises FAST on the first clock edge after EN, whatever CAL_EN is, so the filter resistor is bypassed while the code moves, synchronizes EN in two flip-flops and searches from the most significant bit. For each bit it sets the trial code, waits six cycles, strobes the comparator for two cycles, and keeps the bit if DET is below VTH at the edge that ends the strobe. At ss the comparator decides 20 ns after the strobe's edge at the logic's pin, inside the 40 ns strobe. The first bit takes 9 cycles and the other four take 8, so DONE rises at cycle 43 (860 ns). FAST falls 3 cycles after the final code, and the comparator clock stops. With CAL_EN low at EN's rise, code 0 is held and FAST falls 8 cycles after EN. A rise of CAL_EN while EN is high, after either, is synchronized in two flip-flops, taken as an edge and restarts the search from the most significant bit with FAST raised, and DONE falls until the new code is set. EN low at any time opens the tail switch and clears the logic, and the next rise starts again.
 
@@ -118,7 +118,7 @@ The DAC's 31 binary units are one row of 33 fingers (8/2) with a dummy at each e
 |---|---|---|---|---|---|
 | xcp | PMOS and NMOS pairs each in one diffusion of 26 fingers, drain strips in mirrored ABBA order, a dummy finger at each end on the source net | 19.7 x 20.8 um | 409 um2 | 136 fF | negative conductance at 2.38 GHz with the pairs' 0.85 mA, 1.28, 1.52 and 1.11 times the coil's loss (tt, ss, ff) against 2, pending |
 | varactor | one bank of 46 fingers a side, mirrored about the centre, a 14.4 um MIM beyond each bank with its bottom plate crossed over on third metal | 94.1 x 30.5 um | 2873 um2 | 211 fF | small-signal capacitance ratio 1.44 at tt against 1.39, met |
-| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the two filter capacitors and the resistor's 64 bars in one row to the left | 280.0 x 34.7 um | 9706 um2 | 531 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met |
+| tail | mirror in two rows of 42 fingers with the reference's four at the centre, enable switch beside it with the lvt bypass above, tail MIM to the right, the two filter capacitors and the resistor's 64 bars in one row to the left | 280.0 x 34.7 um | 9706 um2 | 531 fF | floor current 0.972, 0.964 and 0.977 mA against 0.92 to 1.08 mA, met; gate within 1 mV of its level after power-up with EN low in at most 73.6, 81.1 and 64.8 us (tt, ss, ff, each at -40, 27 and 85 C) against 100 us, met |
 | strongarm | one half of the latch in a row under its tracks, the other half the same turned by 180 degrees, lvt input pair in four fingers a half reading inp, inn, inn, inp, so the two sides share one centroid | 80.8 x 31.1 um | 2515 um2 | 215 fF | at +-2 mV about each corner's knee common mode, no wrong decision and a decision 13.0, 20.2 and 9.5 ns (tt, ss, ff) after the strobe's edge at the logic's pin, against 30 ns, met |
 | peak_det | clear and bleed switches, then the two followers, in one row under seven tracks that ends at the shared edge, 2 pF hold below the row | 33.6 x 45.2 um | 1517 um2 | 106 fF | crest minus DET 749, 778 and 726 mV (tt, ss, ff) against 700 to 800 mV, met |
 | threshold | four followers from the shared edge, then the clear switch, the tail hold and the replica, in one row under six tracks, holds to the right of the row, multiplier bars above it, and the 2400/2 source in three rows of 80 fingers of 10 um at the top | 186.2 x 83.7 um | 15579 um2 | 2063 fF | VTH with the tail node at 0.4 V, 0.931, 0.849 and 0.979 V (tt, ss, ff) against 0.75 to 1.10 V, met |
@@ -127,7 +127,7 @@ The DAC's 31 binary units are one row of 33 fingers (8/2) with a dummy at each e
 | rail | the three 200/0.5 lvt clamp diodes stacked from VLOGIC down to VSS, each source bus strapped on third metal to the next drain bus, the 1 x 3 um resistor upright above them and the 45 um MIM to the right | 67.8 x 48.5 um | 3290 um2 | 332 fF | VLOGIC at its highest, 1.697, 1.616 and 1.690 V (tt, ss, ff) against 1.73 V, met |
 | interface | each input network's 37 bars of 0.35 x 18 um with its two 10 um MIMs over the kit cell that it drives, the three VLOGIC buffers in a row above a shared VSS rail and the five code inverters mirrored below it, each beside its tap cell, the drive resistors, the comparator's buffer, the clear inverter and the tank holds to the right | 235.7 x 63.7 um | 15016 um2 | 512 fF | CMP_CLK's leading edge through its network and buffer, 9.4, 14.4 and 6.7 ns (tt, ss, ff) against 20 ns, met |
 
-Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row. DRC (KLayout's deck and Magic's full rules) and LVS pass on all ten. `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det, threshold, tail_dac, rail and interface, and SIGNOFF OPEN for xcp and bias, whose rows are pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. The figures of the first six leaves are from the runs named in earlier releases of this table: areas and wiring from `signoff run` of each configuration on commit 289c3a0, the tail's from commit e7e8b6e, the comparator's from commit 05bfe9f, the threshold's from the clean-clone run on commit 170a9bc, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48. The figures of the DAC, bias, rail and interface are from `signoff run` of their configurations on commit cdc62ed. The DAC's row simulates no mismatch, and a separate `signoff sim signoff/tail_dac.toml dac_steps --samples 30 --corner tt_027C_1v80` on the extraction gave a worst step of 0.021 to 0.121 LSB over the 30 samples (sigma 0.028 LSB), none falling.
+Each leaf has its own configuration `signoff/{cell}.toml` of kind analog, with the three corners of the limits and one row, two for the tail. DRC (KLayout's deck and Magic's full rules) and LVS pass on all ten. `signoff run` gives SIGNOFF PASS for varactor, tail, strongarm, peak_det, threshold, tail_dac, rail and interface, and SIGNOFF OPEN for xcp and bias, whose rows are pending. The planted layout fault `tail_drain_via` (one drain strip of the mirror left without its via) is caught by LVS. The figures of the first six leaves are from the runs named in earlier releases of this table: areas and wiring from `signoff run` of each configuration on commit 289c3a0, the tail's floor current from commit e7e8b6e and its power-up settling from commit c690585, the comparator's from commit 05bfe9f, the threshold's from the clean-clone run on commit 170a9bc, and the pair's from `signoff sim signoff/xcp.toml xcp_gm` at each corner on commit e70aa48. The figures of the DAC, bias, rail and interface are from `signoff run` of their configurations on commit cdc62ed. The DAC's row simulates no mismatch, and a separate `signoff sim signoff/tail_dac.toml dac_steps --samples 30 --corner tt_027C_1v80` on the extraction gave a worst step of 0.021 to 0.121 LSB over the 30 samples (sigma 0.028 LSB), none falling.
 
 ![The ten drawn leaves: xcp, varactor, tail, strongarm, peak_det abutting threshold; bias abutting tail_dac, rail and interface](doc/core_layout.png)
 

@@ -13,11 +13,11 @@ The IP is a complementary cross-coupled LC VCO for the frequency synthesizer of 
 | VCTRL during the search, at 2.440 GHz (code 16) | 0.39 (ss) | 0.54 (tt) | 0.71 (ff) | V |
 | search clock CLK | | 50 | | MHz |
 | source resistance on VCTRL during the search | | | 1 | kohm |
-| time from VDD and IREF to the rise of EN | 45 | | | us |
+| time from VDD and IREF to the rise of EN | 100 | | | us |
 
 During a search VCTRL must be driven through 1 kohm or less from a stiff source, such as the synthesizer's VCTRL reference. Held on the loop filter alone, VCTRL drifts as the amplitude rises, and the search then missed the knee by more than one code at tt.
 
-EN must rise only after VDD and IREF have been applied for at least five time constants of the tail gate's filter (1.6 Mohm against about 5.5 pF, about 45 us), because while EN is low the logic holds FAST low and the tail gate charges only through the filter. An EN soon after power-up leaves the core unstarted.
+EN must rise only after VDD and IREF have been applied for at least 100 us, because while EN is low the logic holds FAST low and the tail gate charges only through its filter (1.5 to 2.2 Mohm against about 7 pF). From an empty gate it comes within 1 mV of its level in at most 81 us at the corners of the limits and 87 us at the crossings, from -40 to 85 C (tail power-up bench, extracted tail, commit c690585). An EN soon after power-up leaves the core unstarted.
 
 ## Performance
 

@@ -229,7 +229,7 @@ The first run of the model (`signoff sim signoff/vco.toml model` at tt_027C_1v80
 
 The first fix made the filter 800 kohm (32 bars) against four MOS capacitors of 20/9, about 11 pF of gate with the tail device, a corner near 18 kHz. On the schematic tail the noise current at 1 MHz fell to 9.4e-21 A^2/Hz, near the tail device's own flicker noise (one-off `.noise` runs of the model's tail deck at tt with the tail as schematic). The bypass still shorts the filter while the code moves, and the gate's time constant through the reference diode stays near 11 ns at code 0.
 
-The first fix (32 bars against four MOS capacitors of 20/9, about 11 pF, corner near 18 kHz) estimated -115.3 dBc/Hz at tt and -115.1 at ss, but the calibration missed at ss in the clean-clone CI run on commit 7a0fa66: the search kept the first trial bit and set code 16 against a knee of 11, while the staircase still crossed at 11.9. At ss, -40 C and 1.62 V the tail gate sits only about 0.15 V above the threshold of the filter capacitors, whose 9 um channels then charge slowly, so with the bypass on the gate still crept up through the first bit's 180 ns (0.733 V 10 ns after the trial code, 0.783 V at 50 ns, 0.795 V at 110 ns) and DET crossed VTH only after the strobe. The filter now keeps the two capacitors of 20/4 that the search was closed with and takes its corner from the resistor alone, 64 bars or 1.6 Mohm, again near 18 kHz. On the schematic tail the noise current at 1 MHz is 1.12e-20 A^2/Hz against 9.4e-21 with the four long capacitors (one-off `.noise` runs of the model's tail deck at tt).
+The first fix (32 bars against four MOS capacitors of 20/9, about 11 pF, corner near 18 kHz) estimated -115.3 dBc/Hz at tt and -115.1 at ss, but the calibration missed at ss in the clean-clone CI run on commit 7a0fa66: the search kept the first trial bit and set code 16 against a knee of 11, while the staircase still crossed at 11.9. At ss, -40 C and 1.62 V the tail gate sits only about 0.15 V above the threshold of the filter capacitors, whose 9 um channels then charge slowly, so with the bypass on the gate still crept up through the first bit's 180 ns (0.733 V 10 ns after the trial code, 0.783 V at 50 ns, 0.795 V at 110 ns) and DET crossed VTH only after the strobe. The filter now keeps the two capacitors of 20/4 that the search was closed with and takes its corner from the resistor alone, 64 bars, 1.6 Mohm by the sheet resistance alone; with the bars' heads the tail power-up bench reads 1.8 Mohm against 6.9 pF at tt, a corner near 13 kHz (extracted tail, commit c690585). On the schematic tail the noise current at 1 MHz is 1.12e-20 A^2/Hz against 9.4e-21 with the four long capacitors (one-off `.noise` runs of the model's tail deck at tt).
 
 ## Comparator decisions after the sampling edge at ss
 
@@ -294,7 +294,11 @@ The lvt pair matched worse, and the offset at tt rose from 2.52 to 5.36 mV sigma
 
 ## Oxide at the cold crossing with a high supply
 
-`make crossings` on commit 0893f07 found 2.085 V across the interface's comparator output buffer at ss with -40 C, 1.98 V and passives high, and on commit 336de34, with every leaf drawn, 2.064 V from gate to bulk of the comparator's `xm4` during the search, against 1.98 V. The comparator's reset lifts its latch nodes above its own supply, the clamped rail, and at -40 C with 1.98 V the rail's three lvt diodes hardly conduct, so the rail sits within about 10 mV of VDD and the lift adds on top. The cause is the temperature and the supply, not the passives, and the latch nodes exceed the limit at -40 C with 1.98 V at tt as well. The fix belongs at the cause, precharge and equalizer devices sized against the clock's coupling so the latch nodes no longer rise above the rail, and then a rail that clamps at every corner or none at all. No attempt has been made yet, and the case is listed as pending.
+`make crossings` on commit 0893f07 found 2.085 V across the interface's comparator output buffer at ss with -40 C, 1.98 V and passives high, and on commit 336de34, with every leaf drawn, 2.064 V from gate to bulk of the comparator's `xm4` during the search, against 1.98 V. The comparator's reset lifts its latch nodes above its own supply, the clamped rail, and at -40 C with 1.98 V the rail's three lvt diodes hardly conduct, so the rail sits within about 10 mV of VDD and the lift adds on top. Nominal passives do not avoid it: the latch nodes exceed the limit at -40 C with 1.98 V at tt as well. The fix belongs at the cause, precharge and equalizer devices sized against the clock's coupling so the latch nodes no longer rise above the rail, and then a rail that clamps at every corner or none at all. No attempt has been made yet, and the case is listed as pending.
+
+## Wait from power-up to EN
+
+While EN is low the logic holds FAST low, so after power-up the tail gate charges through the filter alone, and an EN soon after power-up leaves code 0 unstarted: the start-up bench starts from the settled operating point and could not show it. The first statement of the wait, five time constants or about 45 us, was taken from the tail netlist's comment, 1.6 Mohm against about 5.5 pF, which left out the bars' heads and most of the tail device's gate. The tail power-up bench (`signoff run signoff/tail.toml` and `signoff sim crossings/tail.toml tail_power_up --at temp=-40,27,85` on commit c690585, extracted tail) reads 1.5 to 2.2 Mohm against 6.8 to 7.1 pF and a gate within 1 mV of its level 59 to 87 us after the reference starts, 72 us at tt, because the gate starts about 0.65 V from its level. The documents now ask for 100 us, the tail's configuration judges that time at every corner at -40, 27 and 85 C, and the netlist's comment gives the bench's values. No whole-VCO run from power-up has been made.
 
 ## Knee at the low channel at ff
 
