@@ -355,3 +355,7 @@ In the same run the core did not start at code 0 at ff with 85 C, 1.98 V and pas
 Attempt 1 raised the floor from 1.0 to 1.2 mA (five fingers of 12 um instead of 10 um, drawn and extracted) in a working copy of commit 7dba598 that was not committed. Code 0 then started at this crossing in 31.4 ns at VCTRL 0.2 V and 25.4 ns at 1.6 V (`signoff sim crossings/vco.toml startup`). The calibration bench at the limits' corners then gave knees of 13, 15 and 18 against searched codes of 12, 12 and 14 at tt, ss and ff, missing the row by 3 and 4 codes at ss and ff (`signoff sim signoff/vco.toml calibration`). The knee is read against code 0's onset slope, and a firmer code 0 flattens that slope, so the knee moves up while DET against VTH does not follow. The attempt was not kept.
 
 Attempt 2 took a smaller step, a 1.1 mA floor (five fingers of 11 um), drawn and extracted in a working copy of commit c9d462a that was not committed. Code 0 still started at the crossing, in 31.2 ns at VCTRL 0.2 V with a settled peak of 0.10 V. The calibration bench gave knees of 12, 14 and 17 against searched codes of 13, 12 and 14 at tt, ss and ff, missing by 2 and 3 codes at ss and ff, with margins of 0.75, -0.27 and -1.07 code. So even a tenth more floor moves the ff knee up a code and the search down one, and the floor stays at 1 mA until the threshold is set over the whole range. A wider nmos pair was considered as a third attempt, but on the schematic code 0 already starts at this crossing (28.7 ns, settled peak 0.086 V, `signoff sim crossings/vco.toml startup --schematic` on commit c9d462a), so the miss comes from the extracted leaves' capacitance and loss, and only a drawn pair can judge it. The drawn pair's fingers are fixed at 5 um by its interleaved layout, so that attempt was not made. Two attempts are recorded, and the case stays pending.
+
+## Tuning bench past its time-out
+
+A clean-clone `.ci/run` on commit 587dbfe stopped the tuning bench at ss after the default 30 minutes, so its two rows gave no value there. The bench runs a band search (about 4 minutes), a whole search (13 to 16 minutes, as the system bench) and then four forced runs (about 10 minutes), in turn, while the other benches of the configuration share the cores, so at ss it needs 30 to 33 minutes. The design and the bench are unchanged; the bench's entry in the configuration now allows 45 minutes, as the stress and model benches do. The run on commit 78376e1 had finished within 30 minutes.
