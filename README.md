@@ -186,7 +186,7 @@ The table gives each bench's CPU time and wall time in the clean-clone `.ci/run`
 
 In that run the build and the tests took about 3 minutes, the leaves' configurations about 3 minutes, the spec group of `signoff/vco.toml` 41 minutes (2487 s) and its three faults 19 minutes (1128 s), 63.5 minutes of wall time in all, over the 30 minutes that CI aims at. The ngspice runs took 389 minutes of CPU time, 315 of them in the spec group, 70 in the faults and 3.5 in the leaves, so on 8 cores the spec group cannot finish in much under 40 minutes. The spec group was CPU-bound, not held by one bench.
 
-In the clean-clone `.ci/run` on commit 587dbfe the spec group took 3709 s, and the tuning bench at ss ran past the 30 minutes that signoff gives a bench by default (a band search, a whole search and four forced runs, in turn, while the other benches shared the cores), so its two rows gave no value there. The tuning bench now allows 45 minutes, as the stress and model benches do; in the clean-clone `.ci/run` on commit 63e8930 the spec group took 1960 s and all 21 rows passed.
+In the clean-clone `.ci/run` on commit 587dbfe the spec group took 3709 s, and the tuning bench at ss ran past the 30 minutes that signoff gives a bench by default (a band search, a whole search and four forced runs, in turn, while the other benches shared the cores), so its two rows gave no value there. The tuning bench now allows 45 minutes, as the stress and model benches do; in the clean-clone `.ci/run` on commits 63e8930 and d73b784 the spec group took 1960 and 2776 s and all 21 rows passed.
 
 The staircase, the searches of the system, tuning and calibration benches and the start-up runs use a 20 ps step, since only levels are read from them, with crests taken from parabolas through the samples. The step was compared at tt only, in hand runs of the benches' assembled decks on commit 336de34 with every leaf extracted, two at a time beside other runs. The staircase at 20 ps ran in 8.8 minutes against 14.8 at 10 ps, with DET against VTH within 0.8 mV of the 10 ps run at every code and the knee margin at 0.128 against 0.123 code, and the start-up time moved from 26.52 to 26.66 ns. A start-up run at code 0, whose swing is small, ran in half the time, while runs at a large swing gained less, because the error control then takes steps under 20 ps. Frequency is read at a 10 ps step (the band search, the tuning points and the impulse runs at 5 ps), because the trapezoidal rule lowers the frequency by about (omega h)^2/12, 0.16% at 10 ps and 0.64% at 20 ps (2.218 against 2.208 GHz in one start-up run at tt). Stress keeps 10 ps in its search, because its oxide maxima are read from the samples. The earlier run on commit 4fcdfe4, with every run at 10 ps and a 2 us ramp in the chain, took 60.5 minutes of wall time (spec group 2437 s, faults 1045 s) on the same machine kind, so the shorter runs did not shorten CI, whose wall time follows the CPU time of the benches that run at once. The KLU solver (`option klu`) gave 6% on one start-up run and was not taken.
 

@@ -358,4 +358,4 @@ Attempt 2 took a smaller step, a 1.1 mA floor (five fingers of 11 um), drawn and
 
 ## Tuning bench past its time-out
 
-A clean-clone `.ci/run` on commit 587dbfe stopped the tuning bench at ss after the default 30 minutes, so its two rows gave no value there. The bench runs a band search (about 4 minutes), a whole search (13 to 16 minutes, as the system bench) and then four forced runs (about 10 minutes), in turn, while the other benches of the configuration share the cores, so at ss it needs 30 to 33 minutes. The design and the bench are unchanged; the bench's entry in the configuration now allows 45 minutes, as the stress and model benches do. The run on commit 78376e1 had finished within 30 minutes.
+A clean-clone `.ci/run` on commit 587dbfe stopped the tuning bench at ss after the default 30 minutes, so its two rows gave no value there. The bench runs a band search, a whole search and then four forced runs side by side, in turn, while the other benches of the configuration share the cores. By the run folder's file times, at ss the band search took about 4 minutes and the whole search 13, and the forced runs had run about 12 minutes when the time-out stopped them; at tt in the same run the forced runs took 11 to 12.5 minutes. So at ss the bench needed more than 30 minutes in that run; how much more was not measured. The design and the bench are unchanged; the bench's entry in the configuration now allows 45 minutes, as the stress and model benches do. The clean-clone runs on commits 78376e1, 63e8930 and d73b784 finished it within their limits, at ss in about 21 minutes on d73b784.
