@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cosim-repro gmid layout logic flow test typical signoff crossings channels check clean
+.PHONY: all cosim cosim-repro gmid layout logic flow test typical signoff crossings supply-temperature channels check clean
 
 all: cosim gmid layout
 
@@ -79,11 +79,22 @@ crossings: cosim layout
 		--corner $(CROSSINGS) --samples 0 -j 2 --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
 		status=$$?; cat $(BUILD)/crossings.log; \
 		signoff sim crossings/tail.toml tail_power_up --corner $(CROSSINGS) --at temp=-40,27,85 -j 2 \
-		--out $(BUILD)/crossings_tail || status=1; exit $$status
+		--out $(BUILD)/crossings_tail || status=1; \
+		signoff sim crossings/vco.toml calibration --corner tt_085C_1v62 --samples 0 \
+		--out $(BUILD)/crossings_hot || status=1; exit $$status
+
+CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98
+
+# the calibration at every crossing of 1.62 and 1.98 V with -40 and 85 C for the three process corners
+# of the limits, each with its own passives, outside ci, four runs at a time
+supply-temperature: cosim layout
+	mkdir -p $(BUILD)
+	signoff sim crossings/vco.toml calibration --corner $(CORNERS) --at vdd=1.62,1.98 --at temp=-40,85 \
+		--samples 0 -j 4 --out $(BUILD)/supply_temperature > $(BUILD)/supply_temperature.log 2>&1; \
+		status=$$?; cat $(BUILD)/supply_temperature.log; exit $$status
 
 # the two edge channels, outside ci: calibration and the model with VCTRL held at 2.402 and at 2.480 GHz,
 # three runs at a time so that none passes its time limit
-CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98
 channels: cosim layout
 	mkdir -p $(BUILD)/channels
 	status=0; for ghz in 2.402 2.480; do \

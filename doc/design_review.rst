@@ -197,3 +197,8 @@ The plan was reviewed before design work by hand calculation only, and a second 
      - serious
      - ``make crossings`` runs two benches at a time, and the detection chain is run again at each crossing's own knee. The run found three misses, listed as pending with their figures: at ss with 1.62 V and passives low the band lies under the tuning range, at ff with 1.98 V and passives high code 0 does not start at VCTRL 0.2 V, and at ss with 1.98 V and passives high the comparator's output buffer sees 2.085 V. Calibration is within one code at the three crossings that reach the band.
      - ``make crossings`` on commit 0893f07, and again on commit 336de34 with every leaf drawn (the same three misses, the oxide at 2.064 V in the comparator), corner record (Crossings), every bench measured with no time-out. Two design attempts each for the start-up and tuning misses, in the design notes.
+   * - L8
+     - Calibration was never run hot at the low supply: at tt, 1.62 V, 85 C it searches 17 against a knee of 13.
+     - serious
+     - Not fixed after three attempts; listed pending.
+     - ``make supply-temperature``; corner tt_085C_1v62 in ``make crossings``.

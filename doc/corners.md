@@ -1,6 +1,6 @@
 # Corners and crossings
 
-The corners of the limits are tt (27 C, 1.80 V), ss (-40 C, 1.62 V, passives high) and ff (85 C, 1.98 V, passives low). The crossings are four more corners that `make crossings` adds in `crossings/vco.toml`: ss at 1.98 V with passives high, ff at 1.62 V with passives low, ss at 1.62 V with passives low and ff at 1.98 V with passives high. They are run outside CI.
+The corners of the limits are tt (27 C, 1.80 V), ss (-40 C, 1.62 V, passives high) and ff (85 C, 1.98 V, passives low). The crossings are four more corners that `make crossings` adds in `crossings/vco.toml`: ss at 1.98 V with passives high, ff at 1.62 V with passives low, ss at 1.62 V with passives low and ff at 1.98 V with passives high. A fifth corner there, tt at 85 C and 1.62 V with nominal passives, is run through the calibration bench alone (Supply and temperature). They are run outside CI.
 
 ## Knee margin
 
@@ -77,6 +77,29 @@ At ff with 1.98 V and passives high the core does not start at code 0 with VCTRL
 The oxide miss at ss with 1.98 V and passives high is now inside the comparator (`xvco.xcmp.xm4`, gate to bulk, 2.064 V during the search, with `xm25` and `xm22` at 2.063 V gate to drain): the comparator's reset lifts its latch nodes above its own clamped rail, and at -40 C with 1.98 V the rail's lvt diodes barely clamp. The comparator's latch nodes exceed the oxide limit at -40 C with 1.98 V, at ss with passives high and at tt as well. At ff with 1.98 V and passives high the largest voltage is the supply itself across a DAC switch's gate and bulk at code 31. The calibration at the three crossings that reach the band is within one code, with margins under the plan's 0.5 code at two of them.
 
 The design attempts made on these misses, with their runs, are in the design notes (Start-up at ff with passives high, Tuning range at the slow crossing).
+
+## Supply and temperature
+
+The calibration bench at every crossing of 1.62 and 1.98 V with -40 and 85 C, for each process corner of the limits with its own passives (tt nominal, ss high, ff low), `make supply-temperature`, run on the circuit of commit 2b50293 as `signoff sim crossings/vco.toml calibration --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0`, every leaf extracted with the floorplan's wires, VCTRL where code 16 runs at 2.440 GHz at each case. The calibration row is one code; the margin is as under Knee margin.
+
+| process, supply, temperature | VCTRL | knee | searched | error | crossing | margin | DET against VTH at the knee |
+|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, -40 C | 0.334 V | 12 | 12 | 0 | 12.85 | 1.15 | -22.1 mV |
+| tt, 1.98 V, -40 C | 0.611 V | 11 | 11 | 0 | 12.07 | 0.93 | -29.8 mV |
+| tt, 1.62 V, 85 C | 0.479 V | 13 | 17 | 4 (missed) | 17.61 | -2.61 | -80.7 mV |
+| tt, 1.98 V, 85 C | 0.749 V | 13 | 15 | 2 (missed) | 15.09 | -0.09 | -59.6 mV |
+| ss, 1.62 V, -40 C | 0.394 V | 14 | 13 | 1 | 13.35 | 0.35 | 14.9 mV |
+| ss, 1.98 V, -40 C | 0.667 V | 13 | 12 | 1 | 12.15 | 0.15 | 25.9 mV |
+| ss, 1.62 V, 85 C | 0.541 V | 14 | 22 | 8 (missed) | 22.49 | -6.49 | -72.1 mV |
+| ss, 1.98 V, 85 C | 0.814 V | 13 | 14 | 1 | 14.81 | 0.19 | -52.3 mV |
+| ff, 1.62 V, -40 C | 0.294 V | 11 | 12 | 1 | 12.73 | 0.27 | -45.3 mV |
+| ff, 1.98 V, -40 C | 0.568 V | 11 | 12 | 1 | 12.09 | 0.91 | -29.9 mV |
+| ff, 1.62 V, 85 C | 0.437 V | 15 | 16 | 1 | 16.76 | 0.24 | -36.6 mV |
+| ff, 1.98 V, 85 C | 0.707 V | 16 | 15 | 1 | 15.52 | 0.52 | 12.6 mV |
+
+Three of the twelve miss, all at 85 C: tt at both supplies and ss at 1.62 V. The case at tt with 1.62 V and 85 C is also a corner of the crossings' configuration, `tt_085C_1v62`, which `make crossings` runs through the calibration bench; `signoff sim crossings/vco.toml calibration --corner tt_085C_1v62` on the same circuit gave the same figures (VCTRL 0.479 V, knee 13, searched 17, crossing 17.61, the row missed by 4 codes). The runs at ss with -40 C and 1.62 V and at ff with 85 C and 1.98 V are the corners of the limits and repeat the sign-off's figures. In a run of the same commit at the four crossings (`signoff sim crossings/vco.toml calibration --corner tt_027C_1v80,ss_n40C_1v98_high,ff_085C_1v62_low,ff_085C_1v98_high`), the crossings at ss with 1.98 V and passives high and at ff with 1.62 V and passives low repeated the rows above, tt at 27 C and 1.80 V gave knee 12, searched 13 and margin 0.13, and ff with 1.98 V and passives high gave knee 15, searched 15 and margin 1.29.
+
+At the knee the crest sits under VDD by an amount that follows the process (0.11 to 0.12 V at ff, 0.14 to 0.16 V at tt and 0.16 to 0.18 V at ss) and barely the supply or the temperature, while the trough sits above the tail node by an amount that follows the temperature (0.065 to 0.086 V at -40 C, 0.117 V at 27 C and 0.128 to 0.152 V at 85 C) and barely the process or the supply. The threshold's replica top stands 1.20 times the replica's gate-source voltage above the tail node, and at the knee that height rises 52 to 72 mV from -40 to 85 C at all three process corners, while the crest's height above the tail node at the knee changes by -18 and -2 mV at ss, +12 and +46 mV at tt and +79 and +116 mV at ff (at 1.62 and 1.98 V). So the threshold stands too high when hot at tt and ss, and a smaller temperature coefficient would leave it too low when hot at ff. The design attempts are in the design notes (Threshold over supply and temperature).
 
 ## Chip bias
 

@@ -46,7 +46,7 @@ The transistor figures are from the whole sign-off run of `.ci/run` on a clean c
 
 The model's knee is the calibration bench's rule applied to the model's own amplitudes, and it lies two codes above the transistors' at tt and two under at ss. The model's amplitude is compared at the model's own searched code. At code 0 with VCTRL 0.2 V the core settles at only 0.135 V at ff, because the pairs' negative conductance there is 1.1 times the coil's loss against the planned 2 (pending). The knee margin is under the plan's 0.5 code at tt and ss (pending, design notes). The comparator's offset and the chain's sigma are simulated with the comparator, detector, threshold, bias and rail extracted and the benches' own kit buffers from the kit's SPICE netlists.
 
-The corners of the limits are not the whole range. At the crossings (corner record, Crossings, `make crossings` on commit 336de34 with every leaf drawn) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and a comparator device sees 2.064 V at ss with 1.98 V and passives high. The comparator's latch nodes exceed the oxide limit at -40 C with 1.98 V, at ss with passives high and at tt as well. All three are pending.
+The corners of the limits are not the whole range. At the crossings (corner record, Crossings, `make crossings` on commit 336de34 with every leaf drawn) the band lies under the tuning range at ss with 1.62 V and passives low, code 0 does not start at VCTRL 0.2 V at ff with 1.98 V and passives high, and a comparator device sees 2.064 V at ss with 1.98 V and passives high. The comparator's latch nodes exceed the oxide limit at -40 C with 1.98 V, at ss with passives high and at tt as well. Calibration misses the knee at typical transistors with 1.62 V and 85 C, where the search sets code 17 against a knee of 13 (calibration bench on the circuit of commit 2b50293, every leaf extracted). Run at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff (`make supply-temperature`, corner record, Supply and temperature), it also misses when hot at ss with 1.62 V, by 8 codes, and at tt with 1.98 V, by 2, and is within one code at the other nine. All of these are pending.
 
 ## Disabled
 

@@ -359,3 +359,23 @@ Attempt 2 took a smaller step, a 1.1 mA floor (five fingers of 11 um), drawn and
 ## Tuning bench past its time-out
 
 A clean-clone `.ci/run` on commit 587dbfe stopped the tuning bench at ss after the default 30 minutes, so its two rows gave no value there. The bench runs a band search, a whole search and then four forced runs side by side, in turn, while the other benches of the configuration share the cores. By the run folder's file times, at ss the band search took about 4 minutes and the whole search 13, and the forced runs had run about 12 minutes when the time-out stopped them; at tt in the same run the forced runs took 11 to 12.5 minutes. So at ss the bench needed more than 30 minutes in that run; how much more was not measured. The design and the bench are unchanged; the bench's entry in the configuration now allows 45 minutes, as the stress and model benches do. The clean-clone runs on commits 78376e1, 63e8930 and d73b784 finished it within their limits, at ss in about 21 minutes on d73b784.
+
+## Threshold over supply and temperature
+
+The calibration bench at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff (corner record, Supply and temperature) missed the knee at three cases, all hot: at tt with 1.62 V by 4 codes (knee 13, searched 17), at tt with 1.98 V by 2 and at ss with 1.62 V by 8 (knee 14, searched 22). The other nine were within one code. The corners of the limits and of the crossings' configuration pair ss with -40 C and ff with 85 C, so typical transistors were never run hot at the low supply, nor slow ones hot.
+
+The staircases of those twelve runs, of tt at 27 C and of ff with 1.98 V, 85 C and passives high show where the knee sits. Its crest stands under VDD by an amount that follows the process (0.11 to 0.12 V at ff, 0.14 to 0.16 V at tt and 0.16 to 0.18 V at ss) and barely the supply or the temperature, and its trough stands above the tail node by an amount that follows the temperature (0.065 to 0.086 V at -40 C, 0.128 to 0.152 V at 85 C). The threshold's replica top stands 1.20 times the replica's gate-source voltage above the tail node, and that height rises 52 to 72 mV from -40 to 85 C at all three process corners, because the 8/2 lvt replica at 100 uA sits in strong inversion. At the knee the crest's height above the tail node changes from -40 to 85 C by -18 and -2 mV at ss, +12 and +46 mV at tt and +79 and +116 mV at ff (1.62 and 1.98 V). The threshold's height over the tail node therefore needs a temperature coefficient that depends on the process, near zero or slightly negative at ss and well positive at ff, and the supply term of attempt 1 below did not give it.
+
+A threshold referred to VDD alone would track the crest at the knee within about 13 mV if its offset followed the process, but DET rises only 2 to 6 mV a code there, so by a hand estimate the comparator's 3.6 mV sigma would move the search by about a code and the detection chain's row (0.3 code sigma) would no longer hold. The tail node's term is what gives DET against VTH its 15 to 29 mV a code at the knee.
+
+Candidates were first compared without the whole VCO: each threshold netlist was swept alone in ngspice against the tail node at each case's corner and temperature, and its change of VTH was added to the staircase's VTH code by code (a one-off script outside the project). Over the replica's width and kind, the multiplier, a divider from VDD into the followers' gates, a resistor share in the replica's source current and a source of 1200 or 1800 um, none put all fourteen cases within one code: in the best candidate the crossing's place against the knee spread over 3.6 codes, against the 3 codes of the window, and in no candidate were the case at tt with 1.62 V and 85 C, the corner of the limits at ff (85 C, 1.98 V) and the cold cases at ff all within one code. Three attempts were then run on the whole VCO, each a working copy of commit 2b50293 with the threshold's schematic and its merged extraction edited alike (not drawn; every other leaf extracted), through the calibration bench (`signoff sim crossings/vco.toml calibration` at each case named):
+
+| attempt | change | tt, 1.62 V, 85 C: knee, searched, margin | ff, 1.98 V, 85 C (limits) | tt, 1.80 V, 27 C | other |
+|---|---|---|---|---|---|
+| 1 | a divider from VDD to the replica's top, 180 and 20 um bars, the followers' gates on its tap (a tenth of VDD less the top), multiplier bar 22 um | 13, 16, -0.85 (missed, 3 codes) | 16, 14, -0.45 (missed, 2 codes) | not run | |
+| 2 | replica at half the density, lvt 16/2 in eight fingers, multiplier bar 60 um | 13, 14, 0.35 | 16, 14, -0.81 (missed, 2 codes) | 12, 13, 0.91 | |
+| 3 | replica a regular nfet_01v8 of 28/2 in fourteen fingers, multiplier bar 52 um | 13, 14, 0.60 | 17, 15, -1.05 (missed, 2 codes) | 12, 13, 0.04 | ff, 1.62 V, -40 C: 10, 14, -2.74 (missed, 4 codes) |
+
+The prediction was within 0.15 code of the whole VCO's crossing in every run of the table, though in attempt 3 the knee itself moved by one code at both ff cases. The supply term of attempt 1 moved the crossing at tt with 1.62 V and 85 C by 1.8 codes but took the corner of the limits at ff two codes under its knee, because at the knee the replica's top sits only 0.14 to 0.26 V under VDD, so a share of VDD less the top is nearly the same at both supplies and mostly lowers the slope. Attempt 2 lowers the replica's temperature coefficient and brings every other of the fourteen cases within one code by the prediction, but leaves the corner of the limits at ff, whose knee needs the threshold to rise when hot, two codes under its knee. Attempt 3 turns the coefficient negative, and the cold cases at ff and tt then lie two to four codes above the knee by the prediction; the run at ff with 1.62 V and -40 C searched four codes above it.
+
+None was kept. The threshold is as before, and the three misses are listed as pending with their figures. The knee itself is soft: at ff with 85 C and 1.98 V the central slope is 0.53, 0.51 and 0.50 of the low-current slope at codes 14, 15 and 16, so a 2% change of slope moves the knee by two codes. A threshold that holds over the whole range needs a term that follows the temperature differently at each process corner, such as one taken from the tank's trough against the tail node, whose height at the knee follows the temperature alone; that changes the detector and was not tried.
