@@ -41,7 +41,7 @@ The figures are from the whole `signoff run signoff/vco.toml` in a run of `.ci/r
 | startup (`t90_ns`, slower of VCTRL 0.2 and 1.6 V) | at most 200 ns | 26.7 ns | 35.1 ns | 23.1 ns | met |
 | tuning_low (`f_low_ghz`) | at most 2.38 GHz | 2.262 GHz | 2.348 GHz | 2.238 GHz | met |
 | tuning_high (`f_high_ghz`) | at least 2.50 GHz | 2.618 GHz | 2.568 GHz | 2.659 GHz | met |
-| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.13, 0.35 and 0.52 code against the plan's 0.5, pending; missed at 85 C at tt with 1.62 and 1.98 V and at ss with 1.62 V (corner record, Supply and temperature), pending |
+| calibration (`code_error`) | at most 1 code | 1 (knee 12, searched 13) | 1 (knee 14, searched 13) | 1 (knee 16, searched 15) | met, knee margins 0.13, 0.35 and 0.52 code against the plan's 0.5, pending; missed at 85 C at tt with 1.62 and 1.98 V and at ss with 1.62 V (`make supply-temperature` on the circuit of commit 2b50293, corner record, Supply and temperature), pending |
 | comparator_offset (`offset_mv`, sigma of 30) | at most 4 mV | 3.61 mV | | | met |
 | oxide_stress (`vox_max_v`) | at most 1.98 V | 1.8479 V | 1.8085 V | 1.9797 V | met |
 | chain_offset, the project's own (`offset_codes`, sigma of 30) | at most 0.3 code | 0.198 code | | | met |

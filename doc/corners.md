@@ -97,7 +97,7 @@ The calibration bench at every crossing of 1.62 and 1.98 V with -40 and 85 C, fo
 | ff, 1.62 V, 85 C | 0.437 V | 15 | 16 | 1 | 16.76 | 0.24 | -36.6 mV |
 | ff, 1.98 V, 85 C | 0.707 V | 16 | 15 | 1 | 15.52 | 0.52 | 12.6 mV |
 
-Three of the twelve miss, all at 85 C: tt at both supplies and ss at 1.62 V. The case at tt with 1.62 V and 85 C is also a corner of the crossings' configuration, `tt_085C_1v62`, which `make crossings` runs through the calibration bench; `signoff sim crossings/vco.toml calibration --corner tt_085C_1v62` on the same circuit gave the same figures (VCTRL 0.479 V, knee 13, searched 17, crossing 17.61, the row missed by 4 codes). The runs at ss with -40 C and 1.62 V and at ff with 85 C and 1.98 V are the corners of the limits and repeat the sign-off's figures. In a run of the same commit at the four crossings (`signoff sim crossings/vco.toml calibration --corner tt_027C_1v80,ss_n40C_1v98_high,ff_085C_1v62_low,ff_085C_1v98_high`), the crossings at ss with 1.98 V and passives high and at ff with 1.62 V and passives low repeated the rows above, tt at 27 C and 1.80 V gave knee 12, searched 13 and margin 0.13, and ff with 1.98 V and passives high gave knee 15, searched 15 and margin 1.29.
+Three of the twelve miss, all at 85 C: tt at both supplies and ss at 1.62 V. The case at tt with 1.62 V and 85 C is also a corner of the crossings' configuration, `tt_085C_1v62`, which `make crossings` runs through the calibration bench; `signoff sim crossings/vco.toml calibration --corner tt_085C_1v62` on the same circuit gave the same figures (VCTRL 0.479 V, knee 13, searched 17, crossing 17.61, the row missed by 4 codes). The runs at ss with -40 C and 1.62 V and at ff with 85 C and 1.98 V are the corners of the limits and repeat the sign-off's figures. In a run of the same circuit at tt and three of the crossings (`signoff sim crossings/vco.toml calibration --corner tt_027C_1v80,ss_n40C_1v98_high,ff_085C_1v62_low,ff_085C_1v98_high`), the crossings at ss with 1.98 V and passives high and at ff with 1.62 V and passives low repeated the rows above, tt at 27 C and 1.80 V gave knee 12, searched 13 and margin 0.13, and ff with 1.98 V and passives high gave knee 15, searched 15 and margin 1.29.
 
 At the knee the crest sits under VDD by an amount that follows the process (0.11 to 0.12 V at ff, 0.14 to 0.16 V at tt and 0.16 to 0.18 V at ss) and barely the supply or the temperature, while the trough sits above the tail node by an amount that follows the temperature (0.065 to 0.086 V at -40 C, 0.117 V at 27 C and 0.128 to 0.152 V at 85 C) and barely the process or the supply. The threshold's replica top stands 1.20 times the replica's gate-source voltage above the tail node, and at the knee that height rises 52 to 72 mV from -40 to 85 C at all three process corners, while the crest's height above the tail node at the knee changes by -18 and -2 mV at ss, +12 and +46 mV at tt and +79 and +116 mV at ff (at 1.62 and 1.98 V). So the threshold stands too high when hot at tt and ss, and a smaller temperature coefficient would leave it too low when hot at ff. The design attempts are in the design notes (Threshold over supply and temperature).
 
